@@ -1,0 +1,48 @@
+# levelstamp
+
+PYTHON ?= python3
+CONFIG := signoff/levelstamp.toml
+CORNER ?= tt
+TEMP ?=
+
+# Map a process name onto the corner that stresses it; a corner name passes as it is
+corner_of = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter $(1),ss),ss_hot),$(if $(filter $(1),ff),ff_cold),$(error unknown CORNER $(1)))
+AT := $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: setup build tables sim sweep test clean
+
+setup: build/.setup
+build/.setup: requirements.txt
+	@echo "installing Python packages"
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@mkdir -p build && touch $@
+
+# vlnggen names the library after the first source that ends in .v
+build: build/cosim/assembler_cosim.so
+build/cosim/assembler_cosim.so: rtl/assembler.sv tb/assembler_cosim.sv
+	@mkdir -p build/cosim && rm -f $@
+	cp tb/assembler_cosim.sv build/cosim/assembler_cosim.v
+	cp rtl/assembler.sv build/cosim/assembler_core.v
+	cd build/cosim && ngspice vlnggen -- -sv --top-module assembler_cosim assembler_cosim.v assembler_core.v > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+
+tables: setup
+	$(PYTHON) -m levelstamp.tables --out tables
+
+sim: setup build
+	signoff sim $(CONFIG) convert --corner $(call corner_of,$(CORNER)) $(AT)
+
+sweep: setup build
+	signoff sim $(CONFIG) sweep --corner $(call corner_of,$(CORNER)) $(AT) --out build/sweep
+	$(PYTHON) -m levelstamp.record build/sweep results/sweep_$(call corner_of,$(CORNER)).csv --corner $(CORNER)
+
+test: setup build
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG) | tee build/signoff.log
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -qv "SIGNOFF FAIL\|SIGNOFF ERROR"
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""levelstamp: measurements and sizing tables of the SPAD time-to-digital channel."""

@@ -1,0 +1,52 @@
+"""Record a stop sweep run as a CSV of conversions and code widths."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import measure, post
+
+
+def find_run(folder):
+    """The one run folder below the sweep's output that holds a record of conversions."""
+    found = sorted(Path(folder).glob("**/points.txt"))
+    if len(found) != 1:
+        raise measure.MeasurementError(f"expected one sweep record below {folder}, found {len(found)}")
+    return found[0].parent
+
+
+def write(run, out, corner):
+    lsb = post.read_lsb(run)
+    conversions = measure.read_points(run / "points.txt")
+    widths = measure.dnl(conversions, lsb)
+    lines = [f"# written by `make sweep CORNER={corner}` (python3 -m levelstamp.record) from signoff sim,"
+             " schematic netlists with estimated wire loads",
+             f"# lsb_ps {lsb * 1e12:.3f}, worst |DNL| {measure.worst_dnl(conversions, lsb):.3f} LSB,"
+             f" bubbles {measure.bubbles(conversions)}",
+             "index,interval_ps,code,dnl_lsb"]
+    for index, one in enumerate(conversions):
+        value = widths.get(one.code)
+        lines.append(f"{index},{one.interval * 1e12:.3f},{one.code},{'' if value is None else f'{value:.3f}'}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="output folder of the signoff sim run")
+    parser.add_argument("out", help="CSV file to write")
+    parser.add_argument("--corner", default="", help="corner named in the header")
+    args = parser.parse_args(argv)
+    try:
+        run = find_run(args.folder)
+        print(f"record: reading {run}")
+        write(run, Path(args.out), args.corner or Path(args.out).stem.removeprefix("sweep_"))
+    except measure.MeasurementError as error:
+        print(f"record: {error}", file=sys.stderr)
+        return 1
+    print(f"record: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+* Start and stop trigger
+
+* Static flip-flop, rising edge, asynchronous reset
+.subckt trigger_flop D CK R RB Q QN VDD VSS
+
+* Every PMOS here and in the trigger is 0.2 um long. At 0.15 um the pfet_01v8 leaks
+* about 50 nA per um at ff and 85 C, which alone would exceed the idle budget.
+
+* invert the clock
+XM1 CKN CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives four gates
+XM2 CKN CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about twice the NMOS for equal edges
+
+* sample D while CK is low
+XM3 D CKN MASTER VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, D is slow
+XM4 D CK MASTER VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, D is slow
+
+* hold the master, RB forces MASTERB high
+XM5 MASTERB MASTER MASTERMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, pulls QN down through the slave gate
+XM6 MASTERMID RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, pulls QN down through the slave gate
+XM7 MASTERB MASTER VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rising QN is not timed
+XM8 MASTERB RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset only
+XM9 MASTER MASTERB MASTERKN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+XM10 MASTERKN CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+XM11 MASTER MASTERB MASTERKP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+XM12 MASTERKP CKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+
+* pass the master while CK is high
+XM13 MASTERB CK QN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ carries the timed fall of QN
+XM14 MASTERB CKN QN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the NMOS, passes the rising QN
+
+* hold the slave, R clears Q and sets QN
+XM15 Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, falling Q not timed
+XM16 Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset only
+XM17 Q QN SLAVEMID VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the stop edge
+XM18 SLAVEMID R VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the stop edge
+XM19 QN RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset only
+XM20 QN Q SLAVEKN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+XM21 SLAVEKN CKN SLAVEKR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+XM22 SLAVEKR RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper, released by R
+XM23 QN Q SLAVEKP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+XM24 SLAVEKP CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+.ends
+
+.subckt trigger SPKN STOP WINDOW R CAL S LATCH VDD VSS
+
+* invert reset and mode
+XM1 RB R VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives six flip-flops
+XM2 RB R VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives six flip-flops
+XM3 CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during a conversion
+XM4 CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during a conversion
+
+* replicate the quench inverter on STOP
+XM5 STOPN STOP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4 $ same as the quench inverter
+XM6 STOPN STOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ same as the quench inverter
+
+* select the start source
+* STARTEDGE rises on the falling edge of SPKN, or of STOPN when CAL is high.
+XM7 STARTEDGE SPKN SELECTMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two
+XM8 STARTEDGE CAL SELECTMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two
+XM9 SELECTMID CALB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two
+XM10 SELECTMID STOPN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two
+XM11 SELECTSPKN CAL VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ stack of two, rising STARTEDGE is timed
+XM12 STARTEDGE SPKN SELECTSPKN VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ stack of two, rising STARTEDGE is timed
+XM13 SELECTSTOPN CALB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ stack of two, rising STARTEDGE is timed
+XM14 STARTEDGE STOPN SELECTSTOPN VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ stack of two, rising STARTEDGE is timed
+
+* gate the start clock
+* The clock gates close once their own flip-flop has set, so each clock pulse ends
+* two gates after QN falls and no later edge reaches the flip-flop.
+XM15 STARTCLKB STARTEDGE STARTGATE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling edge timed
+XM16 STARTGATE STARTEDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling edge timed
+XM17 STARTCLKB STARTEDGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rising edge not timed
+XM18 STARTCLKB STARTEDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rising edge not timed
+XM19 STARTCLK STARTCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one flip-flop clock
+XM20 STARTCLK STARTCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ drives one flip-flop clock
+XM21 SPARE STARTCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, matches the divider clock load on STOPCLKB
+XM22 SPARE STARTCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, matches the divider clock load on STOPCLKB
+
+* gate the stop clock
+XM23 STOPCLKB STOP STOPGATE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling edge timed
+XM24 STOPGATE STOPPEDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling edge timed
+XM25 STOPCLKB STOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rising edge not timed
+XM26 STOPCLKB STOPPEDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rising edge not timed
+XM27 STOPCLK STOPCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one flip-flop clock
+XM28 STOPCLK STOPCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ drives one flip-flop clock
+XM29 DIVIDECLK STOPCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider is not timed
+XM30 DIVIDECLK STOPCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, divider is not timed
+
+* hold the start and the stop
+* The start flip-flop samples WINDOW, so a photon outside the window clocks in a zero.
+XSTART WINDOW STARTCLK R RB STARTED STARTEDB VDD VSS trigger_flop
+XSTOP ARM STOPCLK R RB STOPPED STOPPEDB VDD VSS trigger_flop
+
+* form S from STARTEDB and STOPPED
+* R holds S low because STOPPED clears a little before STARTEDB sets on a reset.
+XM31 S STARTEDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as the STOPPED NMOS
+XM32 S STOPPED VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ falling S is the stop edge, 3 fF of ring enable
+XM33 S R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outpulls the stack while the flip-flops reset
+XM34 SMID STOPPED VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ stack of two, rising S is the start edge
+XM35 S STARTEDB SMID VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ stack of two, rising S is the start edge
+XM36 SPARE2 STOPPEDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ dummy, mirrors S on the other flip-flop
+XM37 SPARE2 STARTED VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ dummy, mirrors S on the other flip-flop
+XM38 SPARE2 R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, mirrors S on the other flip-flop
+XM39 SPARE2MID STARTED VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ dummy, mirrors S on the other flip-flop
+XM40 SPARE2 STOPPEDB SPARE2MID VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ dummy, mirrors S on the other flip-flop
+
+* divide STOP by 16
+* The divider is held clear in normal mode and, in calibration mode, until the start.
+XM41 CLEAR STARTED CLEARMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to the first count
+XM42 CLEARMID CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to the first count
+XM43 CLEAR STARTED VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+XM44 CLEAR CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+XM45 CLEARB CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+XM46 CLEARB CLEAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four flip-flops
+XDIVIDE0 TOGGLE0 DIVIDECLK CLEAR CLEARB COUNT0 COUNTB0 VDD VSS trigger_flop
+XDIVIDE1 TOGGLE1 COUNTB0 CLEAR CLEARB COUNT1 COUNTB1 VDD VSS trigger_flop
+XDIVIDE2 TOGGLE2 COUNTB1 CLEAR CLEARB COUNT2 COUNTB2 VDD VSS trigger_flop
+XDIVIDE3 TOGGLE3 COUNTB2 CLEAR CLEARB COUNT3 COUNTB3 VDD VSS trigger_flop
+
+* Feed each divider stage from an inverter on COUNT rather than from COUNTB, so that the
+* master input gate never shares charge with the slave node it would otherwise hang on.
+XM47 TOGGLE0 COUNT0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider is not timed
+XM48 TOGGLE0 COUNT0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider is not timed
+XM49 TOGGLE1 COUNT1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider is not timed
+XM50 TOGGLE1 COUNT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider is not timed
+XM51 TOGGLE2 COUNT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider is not timed
+XM52 TOGGLE2 COUNT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider is not timed
+XM53 TOGGLE3 COUNT3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider is not timed
+XM54 TOGGLE3 COUNT3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider is not timed
+
+* arm the stop flip-flop
+* ARM follows STARTED in normal mode and the count of 15 in calibration mode, so in
+* calibration the stop flip-flop sets on the 16th STOP edge after the starting one.
+XM55 LASTB COUNT0 LAST1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM56 LAST1 COUNT1 LAST2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM57 LAST2 COUNT2 LAST3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM58 LAST3 COUNT3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM59 LASTB COUNT0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM60 LASTB COUNT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM61 LASTB COUNT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM62 LASTB COUNT3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM63 ALLOW CAL ALLOWMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM64 ALLOWMID LASTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM65 ALLOW CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM66 ALLOW LASTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM67 ARMB STARTED ARMMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM68 ARMMID ALLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM69 ARMB STARTED VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM70 ARMB ALLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM71 ARM ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
+XM72 ARM ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds D against the master charge at the clock fall
+
+* delay LATCH after the stop
+XM73 DELAY1 STOPPED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on STOPPED
+XM74 DELAY1 STOPPED VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on STOPPED
+XM75 DELAY2 DELAY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, about 0.8 ns for the chain at tt
+XM76 DELAY2 DELAY1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, about 0.8 ns for the chain at tt
+XM77 DELAY3 DELAY2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XM78 DELAY3 DELAY2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XM79 DELAY4 DELAY3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for delay
+XM80 DELAY4 DELAY3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for delay
+XM81 LATCHB DELAY4 LATCHMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, drives the output inverter
+XM82 LATCHMID STOPPED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on STOPPED, settled long before DELAY4
+XM83 LATCHB DELAY4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ not timed, twice the minimum for a clean LATCH fall
+XM84 LATCHB STOPPED VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on STOPPED, LATCH falls with R
+XM85 LATCH LATCHB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 29 fF of comparator clocks and wire
+XM86 LATCH LATCHB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 29 fF of comparator clocks and wire
+.ends

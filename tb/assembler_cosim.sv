@@ -1,0 +1,25 @@
+// Assembler behind one input and one output vector for d_cosim
+`timescale 1ps / 1ps
+
+module assembler_cosim #(
+    parameter int OFFSET = 0,
+    parameter int CAL_OFFSET = 0
+) (
+    input  logic [16:0] inputs,
+    output logic [12:0] outputs
+);
+
+    assembler #(.OFFSET(OFFSET), .CAL_OFFSET(CAL_OFFSET)) core (
+        .clk        (inputs[0]),
+        .rst_n      (inputs[1]),
+        .cal        (inputs[2]),
+        .latch      (inputs[3]),
+        .ph         (inputs[7:4]),
+        .ck0        (inputs[8]),
+        .q          (inputs[16:9]),
+        .code       (outputs[10:0]),
+        .code_valid (outputs[11]),
+        .phase_error(outputs[12])
+    );
+
+endmodule
