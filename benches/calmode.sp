@@ -8,7 +8,7 @@
 .control
 set num_threads=1
 save v(vdd) v(vddro) v(xdut.xcore.t0) v(code_valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)
-tran 10p 90n 0 100p
+tran 10p 90n 0 1n
 
 * the ring's own LSB over periods 2 to 22
 meas tran railro find v(vddro) at=1n

@@ -5,7 +5,7 @@
 .control
 set num_threads=1
 save v(vddro) v(xdut.xcore.t0)
-tran 10p 40n 0 100p
+tran 10p 40n 0 1n
 
 * ring period over 20 periods, from the second rise of T0
 meas tran railro find v(vddro) at=1n

@@ -5,7 +5,7 @@
 .control
 set num_threads=1
 save v(vdd) v(vddro) i(vdd) i(vddro) v(xdut.spkn) v(stop)
-tran 10p 110n 0 100p
+tran 10p 110n 0 1n
 
 * mean power of the channel's own VDD and VDDRO pins between the photon and STOP
 meas tran rail find v(vdd) at=1n

@@ -9,7 +9,7 @@
 set num_threads=1
 save v(stop) v(xdut.spkn) v(xdut.s) v(xdut.xcore.t0) v(xdut.xcore.t1) v(xdut.xcore.t2) v(xdut.xcore.t3)
 + v(vdd) v(vddro) v(code_valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)
-tran 10p 42n 0 100p
+tran 10p 42n 0 1n
 
 * rails, and the ring's own LSB over periods 2 to 22
 meas tran rail find v(vdd) at=1n
@@ -52,7 +52,7 @@ echo lsb $&lsb > lsb.txt
 alterparam interval = $&start
 alterparam step = $&stop_step
 reset
-tran 10p $&tran_end 0 100p
+tran 10p $&tran_end 0 1n
 
 let code = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10)
 let k = 0

@@ -1,9 +1,11 @@
 // levelstamp code assembler
 `timescale 1ps / 1ps
 
+// Offsets are the raw codes of a zero interval at tt. A calibration conversion starts through
+// the replica inverter, about 0.9 LSB late, so its raw code is one short.
 module assembler #(
     parameter int OFFSET = 0,
-    parameter int CAL_OFFSET = 0
+    parameter int CAL_OFFSET = -1
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -5,7 +5,7 @@
 .subckt ring_stage A AB Q QB EN ENB RST RSTB VDDRO VSS
 
 * gated inverter A to Q
-XN1 Q A NQ VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the 80 ps stage delay at tt with the node load
+XN1 Q A NQ VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the 84 ps stage delay at tt with the node load
 XN2 NQ EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XN1, at the rail so the node sees no enable junction
 XP1 Q A PQ VDDRO sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice XN1 for equal rise and fall
 XP2 PQ ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ long L cuts idle leakage, wider to keep XP1's drive
@@ -18,9 +18,9 @@ XP4 PQB ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 ad=1.015 as=1.015 p
 
 * keeper
 XK1 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak against the drivers while running
-XK2 Q QB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, L 0.18 for idle leakage
+XK2 Q QB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice XK1 to centre the keeper threshold, L 0.18 for idle leakage
 XK3 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK1
-XK4 QB Q VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XK2
+XK4 QB Q VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XK2
 
 * Each node carries one active reset device and one dummy of the other type, which is held
 * off, so Q and QB see the same junctions and overlaps.
@@ -32,29 +32,44 @@ XR4 QB VDDRO VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.12
 
 .subckt ring S R T0 T1 T2 T3 TB0 TB1 TB2 TB3 VDDRO VDD VSS
 
-* S and R are converted by inverters on VDDRO, so VDD is not used inside the ring. While S or R
-* is high with VDD below VDDRO, the first PMOS is only weakly off and draws a small current.
+* S is split on VDD into a true and a complement copy, and each copy crosses into VDDRO on its own
+* inverter. EN then starts on an NMOS-driven crossing and stops on a PMOS-driven one, while ENB does
+* the opposite, so the start-to-stop offset in LSB stays nearly constant when VDD and VDDRO differ.
 
-* enable input
-XE1 SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on S, drives XE3 to XE6
-XE2 SB S VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice XE1, L 0.18 because S may sit 0.36 V below VDDRO
+* split S on VDD
+XE1 SBD S VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on S, drives one crossing inverter
+XE2 SBD S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced rise and fall on VDD
+XE3 SDD VDD S VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pass gate matched to XE1 and XE2 in delay
+XE4 SDD VSS S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XE2
 
-* The pass gate stands in for the extra inverter of the ENB path. Its size puts ENB about 35 ps
-* ahead of EN at tt, where the first ring period matches the steady one best.
-XE3 SD VDDRO SB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay set against XE5 and XE6
-XE4 SD VSS SB VDDRO sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XE3
-XE5 SR SB VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ drives XE9 and XE10 with the skew above
-XE6 SR SB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.8 l=0.18 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ twice XE5, off when idle so L 0.18
+* cross into VDDRO
+XE5 X SDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XE7 so both crossings match
+XE6 X SDD VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ L 0.18 keeps the current low when VDD is 0.36 V below VDDRO
+XE7 Y SBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XE5
+XE8 Y SBD VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XE6, off when idle
 
-* enable drivers
-XE7 EN SD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ eight 1.5 um gates, edge close to a ring node's
-XE8 EN SD VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice XE7, off when idle so L 0.18
-XE9 ENB SR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XE7 so EN and ENB have equal edges
-XE10 ENB SR VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as XE8
+* XE11 and XE12 are kept weak so that EN rises no earlier than ENB falls. With EN ahead, the first
+* stage delay after start comes out about a tenth long.
+
+* EN branch
+XE9 XA X VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same input as XE15 so X and Y are loaded alike
+XE10 XA X VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XE16, off when idle so L 0.18
+XE11 XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak into XE13 and XE14, sets the EN delay
+XE12 XB XA VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ three times XE11
+XE13 EN XB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ eight 1.5 um gates, edge close to a ring node's
+XE14 EN XB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ three times XE13, off when idle so L 0.18
+
+* ENB branch
+XE15 YA Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XE9
+XE16 YA Y VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ width as XE10, on when idle so L 0.15
+XE17 YB YA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of three into XE19 and XE20
+XE18 YB YA VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times XE17, off when idle
+XE19 ENB YB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight 3.5 um PMOS gates, heavier than EN's load
+XE20 ENB YB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 times XE19, on when idle
 
 * reset input
 XI1 RSTB R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset is slow, minimum
-XI2 RSTB R VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice XI1, L 0.18 as XE2
+XI2 RSTB R VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice XI1, L 0.18 because R may sit 0.36 V below VDDRO
 XI3 RST RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XI4 RST RSTB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice XI3, off when idle
 

@@ -1,15 +1,12 @@
 // Assembler behind one input and one output vector for d_cosim
 `timescale 1ps / 1ps
 
-module assembler_cosim #(
-    parameter int OFFSET = 0,
-    parameter int CAL_OFFSET = 0
-) (
+module assembler_cosim (
     input  logic [16:0] inputs,
     output logic [12:0] outputs
 );
 
-    assembler #(.OFFSET(OFFSET), .CAL_OFFSET(CAL_OFFSET)) core (
+    assembler core (
         .clk        (inputs[0]),
         .rst_n      (inputs[1]),
         .cal        (inputs[2]),
