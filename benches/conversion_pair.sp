@@ -68,7 +68,7 @@ let stop_reference = (times[0] + times[1]) / 2 - freeze_delay - photon
 let stop_long = (times[2] + times[3]) / 2 - freeze_delay - photon
 let stop_step = stop_long - stop_reference
 let expected_difference = wanted[2] - wanted[0]
-set lsb_first = $&lsb
+set pairs = $&pairs
 set expected_difference = $&expected_difference
 let tran_end = 2 * const.longcycle
 
@@ -86,14 +86,21 @@ meas tran valid_reference find v(code_valid) at=$&sample_reference
 meas tran code_long find code at=$&sample_long
 meas tran valid_long find v(code_valid) at=$&sample_long
 meas tran rail find v(vdd) at=1n
+meas tran railro find v(vddro) at=1n
 let half = rail / 2
+let halfro = railro / 2
 meas tran photon_reference when v(xdut.spkn)=$&half fall=1
 meas tran stop_reference when v(stop)=$&half rise=1
 meas tran photon_long when v(xdut.spkn)=$&half fall=2
 meas tran stop_long when v(stop)=$&half rise=2
 
+* the LSB of the long conversion itself, from its second T0 rise to its last
+let last = $pairs + 1
+meas tran long_rise_second when v(xdut.xcore.t0)=$&halfro rise=2 td=$&const.longcycle
+meas tran long_rise_last when v(xdut.xcore.t0)=$&halfro rise=$&last td=$&const.longcycle
+let lsb = (long_rise_last - long_rise_second) / ($pairs - 1) / 8
+
 * code difference against the interval difference over the run's LSB
-let lsb = $lsb_first
 let interval_reference = stop_reference - photon_reference
 let interval_long = stop_long - photon_long
 let difference = code_long - code_reference

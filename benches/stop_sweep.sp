@@ -1,6 +1,10 @@
 * Stop sweep in LSB/8 steps, one conversion a cycle
 .include fixture.sp
 
+* A tighter relative tolerance: with the default one the simulated stop timing wanders by a few
+* ps from one conversion to the next, which flips codes at bin edges in LSB/8 steps.
+.option reltol=1e-4
+
 * first pass: one 32 ns conversion that maps the ring's transitions
 .param interval=32n step=0 tcycle={sweepcycle}
 .csparam nfirst={nfirst} bins={bins} sweepcycle={sweepcycle}

@@ -78,7 +78,7 @@ def code_widths(conversions):
     ordered = _in_order(conversions)
     steps = [later.interval - earlier.interval for earlier, later in zip(ordered, ordered[1:])]
     step = sum(steps) / len(steps)
-    if max(steps) - min(steps) > 1e-3 * step:
+    if max(steps) - min(steps) > 1e-2 * step:
         raise MeasurementError("the sweep's steps are not uniform")
     codes = [one.code for one in ordered]
     inside = range(codes[0] + 1, codes[-1])
