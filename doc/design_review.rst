@@ -125,8 +125,12 @@ Second review
      - A stop while T3 and TB3 both sit near mid-rail can pull both shifter outputs low, so a
        single-ended output buffer pulses CK0 and adds a whole ring period.
      - serious
-     - See the level shifter's own note in ``doc/failures.rst``.
-     - Block run of the shifter with stalled mid-rail inputs. A bisection of the stop time onto
+     - The shifter's cross-coupled stage is sized so that it holds its state while IN and INB
+       stall together near mid-rail. SET then only sags (to about 1 V at the worst corner in the
+       shifter's block run) and the single output buffer does not pulse, so no extra latch is
+       fitted.
+     - A scratch block run of the shifter with stalled mid-rail inputs, outside CI, and the
+       ``carry`` bench across both T3 edges at every corner. A bisection of the stop time onto
        both T3 decision points in the ``carry`` bench is pending.
    * - S3
      - A Q7 wrap just before the stop reaches the assembler after LATCH, so the last wrap is lost
@@ -140,7 +144,10 @@ Second review
        so the ring runs 16 T_STOP less the replica delay. At ff_cold a 150 ps replica adds
        0.31 LSB to a calibrated 60 ns interval.
      - moderate
-     - The assembler subtracts a separate calibration offset (CAL_OFFSET) from a calibration
-       code. The model is to apply the calibration-mode offset measured on transistors at each
-       corner.
-     - ``calmode`` bench, every corner. The model's share is pending.
+     - The assembler subtracts a separate calibration offset (CAL_OFFSET = -2, its typical
+       value) from a calibration code. The offset measured on transistors runs from 1.2 LSB at
+       ss_cold to 3.1 LSB at ss_hot and ff_cold, so the constant alone leaves up to 1.14 LSB. A
+       matching replica on the stop path in calibration mode is the planned fix, and the model
+       is to apply the calibration-mode offset measured at each corner.
+     - ``calmode`` bench, every corner, which misses at ss_hot and ff_cold and is open. The
+       model's share is pending.

@@ -39,8 +39,58 @@ Slow SPKN at ss_cold
    where the anode reaches only 1.8 V, and the offset between the start and stop paths grew to
    -12.5 ps. The NMOS is now 1.5 um wide. The replica on STOP uses the same sizes.
 
+Ring and comparators
+--------------------
+
+Stage delay measured single-ended
+   The crossed stage looked 37 ps unequal (116 ps against 78 ps) when each node was timed at
+   its own mid-rail. Timed at the T = TB crossings, as the comparators see them, all stages are
+   equal within 0.1 ps.
+
+Enable devices next to the output
+   With the gating devices between the data devices and the node, the stage slowed from 82 to
+   118 ps and the first period was irregular. The gating devices now sit at the rails.
+
+Ring leakage at ff, 85 C
+   The ring idled at 465 nA through off PMOS devices at L = 0.15 um. Every PMOS that is off when
+   idle is now L = 0.18 um, and the ring draws 13 to 20 nA.
+
+Start and stop offset over corners
+   Converting S into VDDRO with plain inverters started the ring through an NMOS and stopped it
+   through a PMOS, and the offset spread over corners by 0.35 to 1.5 LSB. S is now split on VDD
+   into a true and a complement copy, each crossing on its own inverter, so EN and ENB start and
+   stop on opposite device types. The ring's own offset is within 0.15 LSB of zero at every
+   corner.
+
+Long first stage delay
+   The first transition after the enable is driven from one side against the keepers, so the
+   first stage delay came out 11 to 26% long. A weaker inverter in the EN branch lets ENB lead,
+   and the first stage delay is now 1 to 9% long. Delaying EN further brought it within 5%
+   but spread the offset to 0.35 LSB.
+
+Weak keeper PMOS
+   With a 0.42 um keeper PMOS the keeper threshold sat low, and a pair frozen near a bin edge at
+   ss_cold stayed at 0.44 V and 0.67 V for more than 1.5 ns. The keeper PMOS is now 0.84 um,
+   which costs 4.5% of stage delay. Exact-edge stops at ss_cold still take over 1.6 ns to settle.
+
+Comparator near mid-rail at ss_cold
+   With 100 mV around 0.75 V the comparator takes 820 ps to decide, because the input pair is
+   barely on. The comparators see regenerated inputs, where they decide in 187 ps, because LATCH
+   rises about 0.8 ns after S falls.
+
 Integration
 -----------
+
+Sweep started below the shortest interval
+   The first stop sweep started 4 transitions after the start, and its first 20 conversions
+   gave no code, because the stop flip-flop is armed only about 470 ps after SPKN falls. The
+   sweep now starts at transition 12, above 0.7 ns at every corner.
+
+Codes out of order from step control
+   At ff_cold and ss_hot the carry bench read single codes out of order at bin edges. With the
+   relative tolerance at 1e-4 in place of 1e-3 the ff_cold carry run reads every code in order,
+   so the sweep and carry benches now run at 1e-4. One bubble remains at ss_hot and is listed as
+   open.
 
 Icarus co-simulation stalled
    A convert run with the assembler co-simulated through Icarus (d_cosim with ivlng) stopped

@@ -2,10 +2,10 @@
 `timescale 1ps / 1ps
 
 // Offsets are the raw codes of a zero interval at tt. A calibration conversion starts through
-// the replica inverter, about 0.9 LSB late, so its raw code is one short.
+// the replica inverter, about 2.3 LSB late at tt, so its raw code is two short.
 module assembler #(
     parameter int OFFSET = 0,
-    parameter int CAL_OFFSET = -1
+    parameter int CAL_OFFSET = -2
 ) (
     input  logic        clk,
     input  logic        rst_n,

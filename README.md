@@ -22,7 +22,32 @@ and count into an 11-bit code whose LSB is one ring stage delay (the ring period
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists with estimated wire loads (no layout is
+drawn yet), simulated in ngspice by `signoff run signoff/levelstamp.toml` on this tree, with the
+assembler co-simulated where the bench needs a code. A figure is the worst over the corners that
+its row names. The calmode figures were taken with `signoff sim signoff/levelstamp.toml calmode`
+after the calibration offset was set to its typical value.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| conversion error, tt (convert_tt) | 1 LSB | 0.02 LSB | tt | met |
+| conversion error, every corner (convert) | 1 LSB | 0.12 LSB | ss_cold | met |
+| LSB at VDDRO 1.8 V (lsb) | 150 ps | 104.5 ps | ss_hot (tt 89.2, ss_cold 101.8, ff_cold 77.0) | met, schematic |
+| 140-period interval (interval) | 1 LSB | 0.67 LSB | ss_hot | met |
+| DNL over the stop sweep (dnl) | 0.6 LSB | 0.125 LSB | tt, ss_hot, ff_cold | met, schematic |
+| carry error (carry_error) | 1 LSB | 0.56 LSB | ss_hot | met |
+| carry bubbles (carry_bubbles) | 0 | 1 | ss_hot | missed, open |
+| active power (power) | 1.3 mW | 1.27 mW | tt | met |
+| idle current (idle_current) | 2 uA | 0.30 uA | ff, 85 C, 1.98 V | met |
+| held bits changed in 10 us (idle_hold) | 0 | 0 | ff, 85 C, 1.98 V | met |
+| DNL under mismatch, stretch (dnl_mismatch) | 0.9 LSB | 0.22 LSB | tt, 20 samples | met |
+| calibration conversion (calmode, project row) | 1 LSB | 1.14 LSB | ff_cold (tt 0.32, ss_cold 0.76, ss_hot 1.08) | missed, open |
+| calibrated 60 ns error, model LSB, jitter | | | | model not built |
+| assembler bench, reset test, flow | | | | not built |
+
+At ff_cold with VDDRO at 1.98 V the LSB is 66 ps, so 2047 LSB span 135 ns. The shortest interval
+that the trigger converts is about 0.5 ns, because the stop flip-flop is armed about 470 ps after
+SPKN falls. A recorded stop sweep at ff_cold is in `results/sweep_ff_cold.csv`.
 
 ## Set-up
 
@@ -53,7 +78,12 @@ its row. Its last line is the verdict. Only `SIGNOFF PASS` means that the channe
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason,
 which is where the channel stands now. `SIGNOFF FAIL` fails `make test` and CI.
 
-CI_TIME
+The whole `signoff run` took 36 minutes on 8 cores (181 CPU-minutes), measured while one more
+sweep ran beside it. That is well over the plan's budget of about 100 CPU-minutes. The sweep and
+carry benches run with a relative tolerance of 1e-4, because the default one lets the simulated
+stop timing wander by a few ps between conversions and flips codes at bin edges. A sweep then takes
+about 25 minutes at one corner against the planned 6, and a carry run about 12 against 4. The
+other benches take 1.5 to 8 minutes each (idle about 8 against 2).
 
 ## Tree
 
