@@ -78,6 +78,35 @@ Comparator near mid-rail at ss_cold
    barely on. The comparators see regenerated inputs, where they decide in 187 ps, because LATCH
    rises about 0.8 ns after S falls.
 
+Level shifter and toggle stage
+------------------------------
+
+PMOS leakage in dynamic nodes
+   At ff, 85 C and 1.98 V the kit's pfet at L = 0.15 um leaks about 57 nA per um, against
+   1.4 nA per um at L = 0.18 um, which drains the toggle's dynamic nodes. Every PMOS of both
+   blocks is L = 0.18 um.
+
+Latch after the shifter
+   A NOR latch after the cross-coupled stage was too slow (series PMOS), and a hold-node latch
+   put one extra inversion in one path, which skewed CK0's duty by about 50 ps so that pulses
+   collapsed at a 240 ps period. The latch was dropped. The cross-coupled PMOS (1.2 um) hold
+   against an input NMOS gate of up to about 1.1 V, so the stage keeps its state through a
+   mid-rail stall of both inputs, and an even inverter chain sets CK0's duty.
+
+Toggle keepers
+   Long-channel keepers loaded N3 with about 4 fF and slowed the toggle about threefold, and a
+   keeper gated by the wrong node fought the evaluation at the clock edge. The N1 and N2
+   keepers are now driven by their own inverters and the N3 keeper is clocked. With no keepers
+   Q flipped after 9.1 us with CK held high.
+
+Extra count on reset release
+   During reset the N2 keeper held N2 low against the reset PMOS, and its release gave an
+   extra count. A reset device now pulls the keeper's input low.
+
+Short CK high phase
+   With a short CK high phase the precharge cut off the third stage and the N3 keeper pulled
+   N3 back, so counts were missed. CK0's duty is set near half and the first stage was widened.
+
 Integration
 -----------
 
