@@ -9,7 +9,7 @@ TEMP ?=
 corner_of = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter $(1),ss),ss_hot),$(if $(filter $(1),ff),ff_cold),$(error unknown CORNER $(1)))
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup build tables sim sweep test clean
+.PHONY: setup build tables sim sweep corners test clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -36,6 +36,10 @@ sim: setup build
 sweep: setup build
 	signoff sim $(CONFIG) sweep --corner $(call corner_of,$(CORNER)) $(AT) --out build/sweep
 	$(PYTHON) -m levelstamp.record build/sweep results/sweep_$(call corner_of,$(CORNER)).csv --corner $(CORNER)
+
+# Run the shortest benches at the crossed corners, outside CI
+corners: setup build
+	$(PYTHON) -m levelstamp.corners --jobs 3
 
 test: setup build
 	$(PYTHON) -m pytest -q tests

@@ -4,10 +4,13 @@
 * one conversion ending at 25 ns, then STOP runs on at 20 MHz through 10 us of hold
 .param interval=20n tcycle=20u stopperiod=50n stopwidth=25n
 
+* The assembler plays no part in the hold, so its clock stays off
+.param clockdelay=20u
+
 .control
 set num_threads=1
 save v(vdd) i(vdd) i(vddro) v(ph0) v(ph1) v(ph2) v(ph3) v(ck0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(latch)
-tran 100p 10.1u 0 2n
+tran 100p 10.1u 0 10n
 
 * current of the channel's own pins over the hold, from the transient
 meas tran rail find v(vdd) at=1n

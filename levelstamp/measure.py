@@ -15,11 +15,11 @@ class Conversion:
     code: int
 
 
-POINT = re.compile(r"point\s+(\S+)\s+(\S+)\s+(\S+)\s*")
+POINT = re.compile(r"point\s+(\S+)\s+(\S+)\s*")
 
 
-def read_points(path):
-    """Conversions from lines 'point INDEX INTERVAL CODE', in the order of their index."""
+def read_points(path, start, step):
+    """Conversions from lines 'point INDEX CODE', conversion k at the interval start + k * step."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -32,14 +32,14 @@ def read_points(path):
         if not match:
             raise MeasurementError(f"{path}:{number}: not a point line: {line!r}")
         try:
-            index, interval, code = int(match[1]), float(match[2]), float(match[3])
+            index, code = int(match[1]), float(match[2])
         except ValueError:
             raise MeasurementError(f"{path}:{number}: unreadable numbers: {line!r}") from None
-        if not math.isfinite(interval) or not math.isfinite(code) or code != round(code):
-            raise MeasurementError(f"{path}:{number}: interval or code is not a finite value: {line!r}")
+        if not math.isfinite(code) or code != round(code):
+            raise MeasurementError(f"{path}:{number}: the code is not a whole number: {line!r}")
         if index in found:
             raise MeasurementError(f"{path}:{number}: conversion {index} is recorded twice")
-        found[index] = Conversion(interval, int(code))
+        found[index] = Conversion(start + index * step, int(code))
     if len(found) < 2:
         raise MeasurementError(f"{path}: {len(found)} conversions recorded, at least 2 are needed")
     if sorted(found) != list(range(len(found))):
@@ -78,7 +78,7 @@ def code_widths(conversions):
     ordered = _in_order(conversions)
     steps = [later.interval - earlier.interval for earlier, later in zip(ordered, ordered[1:])]
     step = sum(steps) / len(steps)
-    if max(steps) - min(steps) > 1e-2 * step:
+    if max(steps) - min(steps) > 1e-3 * step:
         raise MeasurementError("the sweep's steps are not uniform")
     codes = [one.code for one in ordered]
     inside = range(codes[0] + 1, codes[-1])

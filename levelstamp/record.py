@@ -16,8 +16,7 @@ def find_run(folder):
 
 
 def write(run, out, corner):
-    lsb = post.read_lsb(run)
-    conversions = measure.read_points(run / "points.txt")
+    lsb, conversions = post.read_run(run)
     widths = measure.dnl(conversions, lsb)
     lines = [f"# written by `make sweep CORNER={corner}` (python3 -m levelstamp.record) from signoff sim,"
              " schematic netlists with estimated wire loads",

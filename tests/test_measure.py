@@ -94,3 +94,10 @@ def test_invalid_code_fails():
     conversions[5] = Conversion(conversions[5].interval, -1)
     with pytest.raises(measure.MeasurementError):
         measure.worst_dnl(conversions, LSB)
+
+
+def test_uneven_steps_fail():
+    conversions = ideal_sweep()
+    conversions[30] = Conversion(conversions[30].interval + 0.005 * LSB / 8, conversions[30].code)
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_dnl(conversions, LSB)

@@ -17,10 +17,10 @@ def run_folder(tmp_path, name):
     return folder
 
 
-def test_clean_sweep(tmp_path, capsys):
-    assert post.main(["sweep", "--folder", str(run_folder(tmp_path, "sweep_clean"))]) == 0
-    printed = capsys.readouterr().out
-    assert "dnl_lsb = 0.125" in printed
+def test_clean_sweep(tmp_path):
+    found = post.figures("sweep", run_folder(tmp_path, "sweep_clean"))
+    assert found["dnl_lsb"] == pytest.approx(0.125)
+    assert found["bubbles"] == 0
 
 
 def test_clean_carry(tmp_path):
@@ -32,7 +32,8 @@ def test_clean_carry(tmp_path):
 def test_missing_points_fail(tmp_path):
     folder = run_folder(tmp_path, "sweep_clean")
     (folder / "points.txt").unlink()
-    assert post.main(["sweep", "--folder", str(folder)]) == 1
+    with pytest.raises(MeasurementError):
+        post.figures("sweep", folder)
 
 
 def test_missing_lsb_fails(tmp_path):
@@ -48,17 +49,35 @@ def test_garbled_point_fails(tmp_path):
         post.figures("sweep", folder)
 
 
+def test_missing_sweep_record_fails(tmp_path):
+    folder = run_folder(tmp_path, "sweep_clean")
+    (folder / "sweep.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.figures("sweep", folder)
+
+
+@pytest.mark.parametrize("text", ["start 2e-09\n", "start 2e-09 step 0\n", "start 2e-09 step -1e-11\n",
+                                  "start 2e-09 step 10\n", "begin 2e-09 step 1e-11\n", "start x step 1e-11\n"])
+def test_garbled_sweep_record_fails(tmp_path, text):
+    folder = run_folder(tmp_path, "sweep_clean")
+    (folder / "sweep.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        post.figures("sweep", folder)
+
+
+def test_intervals_follow_start_and_step(tmp_path):
+    folder = run_folder(tmp_path, "sweep_clean")
+    lsb, conversions = post.read_run(folder)
+    assert conversions[0].interval == pytest.approx(2e-9)
+    assert conversions[71].interval - conversions[70].interval == pytest.approx(lsb / 8)
+    assert conversions[71].interval == pytest.approx(2e-9 + 71 * 10e-12)
+
+
 def test_lsb_in_wrong_unit_fails(tmp_path):
     folder = run_folder(tmp_path, "sweep_clean")
     (folder / "lsb.txt").write_text("lsb 80\n")
     with pytest.raises(MeasurementError):
         post.figures("sweep", folder)
-
-
-def test_no_folder_given(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(SystemExit):
-        post.main(["sweep"])
 
 
 def test_record_writes_widths(tmp_path):

@@ -1,0 +1,279 @@
+"""Channel conversions at stop edges placed against the ring's own transitions."""
+
+import argparse
+import dataclasses
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, post
+from .measure import Conversion, MeasurementError
+from .ngspice import SimulationError, Simulator
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Bench timing in seconds. R falls and WINDOW rises at RESET, the photon fires at PHOTON, and the
+# assembler's clock gate opens LATCH_WAIT after each stop.
+RESET = 1e-9
+PHOTON = 2e-9
+LATCH_WAIT = 2.5e-9
+CLOCK_PERIOD = 0.5e-9
+STOP_WIDTH = 1e-9
+FORK_LEAD = 100e-12
+FORK_MARGIN = 20e-12
+BISECTIONS = 5
+
+BENCHES = {
+    "convert": dict(kind="pair", reference=19, long_time=20e-9, first_stop=32e-9, mapped=22),
+    "interval": dict(kind="pair", reference=19, long_periods=140, first_stop=32e-9, mapped=22),
+    "sweep": dict(kind="sweep", first=12, bins=9, first_stop=12e-9, mapped=8),
+    "carry": dict(kind="sweep", first=28, bins=5, first_stop=12e-9, mapped=8),
+}
+
+PROBES = ["stop", "latch", "xdut.spkn", "xdut.s", "xdut.xcore.t0", "xdut.xcore.t1", "xdut.xcore.t2",
+          "xdut.xcore.t3", "vdd", "vddro", "code_valid"] + [f"c{bit}" for bit in range(11)]
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level upwards (rising) or downwards, by linear interpolation."""
+    above = values > level
+    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first(times, what):
+    if len(times) == 0:
+        raise MeasurementError(f"no {what} in the run")
+    return times[0]
+
+
+@dataclasses.dataclass
+class RingMap:
+    """The ring's transitions in a run whose stop comes after `mapped` periods of T0."""
+
+    period: float
+    falls: list
+    rises: list
+    freeze_delay: float
+    photon: float
+    mapped: int
+
+    @property
+    def lsb(self):
+        return self.period / 8
+
+    def transition(self, number):
+        """Time of transition n (from 1), extrapolated by whole periods beyond the mapped ones.
+
+        Transition n moves T((n-1) mod 4), falling on even passes (n-1) div 4, in occurrence
+        (n-1) div 8 + 1 of that edge."""
+        node = (number - 1) % 4
+        falling = ((number - 1) // 4) % 2 == 0
+        occurrence = (number - 1) // 8 + 1
+        whole = max(0, occurrence - (self.mapped - 1))
+        edges = (self.falls if falling else self.rises)[node]
+        if occurrence - whole > len(edges):
+            raise MeasurementError(f"transition {number} is beyond the mapped run")
+        return edges[occurrence - whole - 1] + whole * self.period
+
+    def stop_for(self, number):
+        """Stop interval after the photon whose freeze lands at transition n."""
+        return self.transition(number) - self.freeze_delay - self.photon
+
+
+def ring_map(time, probe, mapped):
+    """The ring map from one run's probes ({name: array}), its stop after the mapped periods."""
+    half = probe["vdd"][0] / 2
+    half_ring = probe["vddro"][0] / 2
+    nodes = [probe[f"xdut.xcore.t{node}"] for node in range(4)]
+    falls = [crossings(time, values, half_ring, False) for values in nodes]
+    rises = [crossings(time, values, half_ring, True) for values in nodes]
+    if len(rises[0]) < mapped:
+        raise MeasurementError(f"T0 rose {len(rises[0])} times, {mapped} are needed")
+    period = (rises[0][mapped - 1] - rises[0][1]) / (mapped - 2)
+    s_rise = first(crossings(time, probe["xdut.s"], half, True), "rise of S")
+    s_fall = first(crossings(time, probe["xdut.s"], half, False), "fall of S")
+    stop_rise = first(crossings(time, probe["stop"], half, True), "rise of STOP")
+    photon = first(crossings(time, probe["xdut.spkn"], half, False), "fall of SPKN")
+    fall_first = first(falls[0], "fall of T0")
+
+    # Freeze delay: S falling after STOP, plus the ring's enable delay taken from its start
+    freeze_delay = s_fall - stop_rise + (fall_first - s_rise - period / 8)
+    return RingMap(period, falls, rises, freeze_delay, photon, mapped)
+
+
+def code_of(probe):
+    """The assembler's code at the end of a run, or -1 where code_valid is low."""
+    if probe["code_valid"][-1] < 0.5:
+        return -1
+    return sum(int(probe[f"c{bit}"][-1] > 0.5) << bit for bit in range(11))
+
+
+def deck(header, netlist, root=ROOT):
+    """The channel fixture around signoff's models and cells, for a run in libngspice."""
+    cells = Path(netlist).read_text()
+    lines = [f"* channel conversions", f".include {header}", f".include {netlist}",
+             f".include {root}/benches/spad.sp", f".include {root}/spice/levelstamp.sp"]
+    if not re.search(r"(?im)^\.subckt\s+core\s", cells):
+        lines.append(f".include {root}/spice/core.sp")
+
+    # Take the fixture without its own includes, then restate the corner's parameters after it
+    for line in (root / "benches" / "fixture.sp").read_text().splitlines()[1:]:
+        if not line.lower().startswith(".include"):
+            lines.append(line.replace("$ROOT", str(root)))
+    lines.append(f".param tcycle=1u treset={RESET} twindow={RESET} tphoton={PHOTON} clockperiod={CLOCK_PERIOD}")
+    lines += [line for line in Path(header).read_text().splitlines() if line.startswith(".param")]
+    return "\n".join(lines) + "\n.end\n"
+
+
+class Channel:
+    """The fixture loaded in libngspice, converting at given stop intervals."""
+
+    def __init__(self, simulator, rail):
+        self.simulator = simulator
+        self.rail = rail
+
+    def place(self, stop, clock):
+        self.simulator.command(f"alter @vstop_in[pulse] = [ 0 {self.rail} {stop:.9e} 30p 30p {STOP_WIDTH} 1 ]")
+        self.simulator.command(f"alter @vclock_enable[pulse] = [ 0 {self.rail} {clock:.9e} 50p 50p 1 2 ]")
+
+    def probes(self):
+        return {name: self.simulator.vector(name) for name in PROBES}
+
+    def run(self, end, stop=1.0, pause=None):
+        """A transient from reset with STOP at stop, paused just past pause where given."""
+        self.place(stop, stop + LATCH_WAIT)
+        self.simulator.command("delete all")
+        if pause is not None:
+            self.simulator.command(f"stop when time > {pause:.9e}")
+        self.simulator.command(f"tran 10p {end:.9e} 0 1n")
+
+    def convert(self, interval, extra=None):
+        """From the paused shared run, convert with STOP at the interval after the photon.
+
+        Returns [code, photon, stop rise] and whatever extra(time, probe) adds."""
+        stop = PHOTON + interval
+        now = self.simulator.time()
+        if now > stop - FORK_MARGIN:
+            raise SimulationError(f"the shared run is at {now:.4e} s, past the stop at {stop:.4e} s")
+        if now < stop - FORK_LEAD:
+            self.simulator.pause_after(stop - FORK_LEAD)
+
+        def work(simulator):
+            self.place(stop, stop + LATCH_WAIT)
+            simulator.pause_after(stop + LATCH_WAIT + 4.5 * CLOCK_PERIOD)
+            time, probe = simulator.vector("time"), self.probes()
+            half = probe["vdd"][0] / 2
+            photon = first(crossings(time, probe["xdut.spkn"], half, False), "fall of SPKN")
+            stop_rise = first(crossings(time, probe["stop"], half, True), "rise of STOP")
+            return [code_of(probe), photon, stop_rise] + (extra(time, probe) if extra else [])
+
+        return self.simulator.fork(work)
+
+
+def long_lsb(pairs):
+    """The LSB of a long conversion from its own T0 rises 2 to pairs + 1."""
+    def extra(time, probe):
+        rises = crossings(time, probe["xdut.xcore.t0"], probe["vddro"][0] / 2, True)
+        if len(rises) < pairs + 1:
+            raise MeasurementError(f"the long conversion has {len(rises)} rises of T0, {pairs + 1} needed")
+        return [(rises[pairs] - rises[1]) / (pairs - 1) / 8]
+    return extra
+
+
+def run_pair(channel, ring, setup):
+    """A reference conversion and a long one, ends a known number of bins apart."""
+    pairs = setup.get("long_periods") or math.floor(setup["long_time"] / ring.period)
+    reference, long = setup["reference"], 8 * pairs + 6
+    stops = [(ring.stop_for(reference) + ring.stop_for(reference + 1)) / 2,
+             (ring.stop_for(long) + ring.stop_for(long + 1)) / 2]
+    end = PHOTON + stops[1] + LATCH_WAIT + 6 * CLOCK_PERIOD
+    channel.run(end, pause=PHOTON + stops[0] - FORK_LEAD)
+    code_reference, photon, stop = channel.convert(stops[0])
+    interval_reference = stop - photon
+    code_long, photon, stop, lsb = channel.convert(stops[1], long_lsb(pairs))
+    interval_long = stop - photon
+    print(f"code_reference = {code_reference:.0f}")
+    print(f"code_long = {code_long:.0f}")
+    print(f"expected_difference = {long - reference}")
+    if code_reference < 0 or code_long < 0:
+        raise MeasurementError("a conversion gave no valid code")
+    error = measure.conversion_error(Conversion(interval_reference, int(code_reference)),
+                                     Conversion(interval_long, int(code_long)), lsb)
+    return {"error_lsb": abs(error), "lsb_ps": lsb * 1e12}
+
+
+def run_sweep(channel, ring, setup, folder):
+    """Stops in LSB/8 steps from half an LSB before the edge of code `first`, found by bisection.
+
+    The freeze delay of the ring map is taken from the ring's start and can put the edge up to
+    half an LSB off, so the edge is bisected within an LSB either side of the estimate first."""
+    estimate, lsb = ring.stop_for(setup["first"]), ring.lsb
+    step, count = lsb / 8, 8 * setup["bins"]
+    low, high = estimate - lsb, estimate + lsb
+    end = PHOTON + high + (count + 8) * step + LATCH_WAIT + 6 * CLOCK_PERIOD
+    channel.run(end, pause=PHOTON + estimate - 1.5 * lsb - FORK_LEAD)
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        code = channel.convert(middle)[0]
+        print(f"bisection {middle * 1e12:.2f} ps reads {code:.0f}", file=sys.stderr)
+        low, high = (low, middle) if code >= setup["first"] else (middle, high)
+    start = float(f"{(low + high) / 2 - lsb / 2:.9e}")
+    step = float(f"{step:.9e}")
+
+    # Record the run as the post step and make sweep read it
+    folder = Path(folder)
+    (folder / "lsb.txt").write_text(f"lsb {lsb:.9e}\n")
+    lines = []
+    for index in range(count):
+        code = channel.convert(start + index * step)[0]
+        lines.append(f"point {index} {code:.0f}\n")
+        (folder / "points.txt").write_text("".join(lines))
+    (folder / "sweep.txt").write_text(f"start {start:.9e} step {step:.9e}\n")
+    invalid = sum(" -1\n" in line for line in lines)
+    print(f"invalid = {invalid}")
+    return {"lsb_ps": lsb * 1e12, **post.figures(setup["bench"], folder)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    setup = dict(BENCHES[args.bench], bench=args.bench)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"conversions: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+        return 1
+    (folder / "conversions.sp").write_text(deck(header, netlist))
+    print(f"conversions: {args.bench} at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
+    try:
+        simulator = Simulator(log=folder / "ngspice.log")
+        for setting in ["num_threads=1", "ng_nomodcheck", "ngbehavior=hsa"]:
+            simulator.command(f"set {setting}")
+        simulator.command(f"source {folder / 'conversions.sp'}")
+        simulator.command("save " + " ".join(f"v({name})" for name in PROBES))
+        channel = Channel(simulator, float(os.environ["SIGNOFF_VDD"]))
+
+        # Map the ring's transitions in one run with a late stop
+        channel.run(PHOTON + setup["first_stop"] + 2e-9, stop=PHOTON + setup["first_stop"])
+        ring = ring_map(simulator.vector("time"), channel.probes(), setup["mapped"])
+        print(f"mapped: period {ring.period * 1e12:.3f} ps, freeze delay {ring.freeze_delay * 1e12:.2f} ps",
+              file=sys.stderr)
+        found = run_pair(channel, ring, setup) if setup["kind"] == "pair" else run_sweep(channel, ring, setup, folder)
+    except (SimulationError, MeasurementError, OSError) as error:
+        print(f"conversions: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
