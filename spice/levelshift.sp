@@ -14,15 +14,13 @@ XM4 SET RESET VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=
 * (to about 1 V at the worst corner) and the buffer never sees a glitch. No extra latch is
 * needed for the gated ring's regeneration.
 
+* SET rises late, through XM4 after RESET falls, so CK0's rising edge trails its falling edge.
+* RESET carries no dummy, which lets it fall and release XM4 early, and the buffer has two
+* inverters with a low threshold in B1.
+
 * buffer
-XM5 B1 SET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps SET light so it rises fast
-XM6 B1 SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, threshold well below the sagging SET
-XM7 VDD RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, loads RESET like XM5 loads SET
-XM8 VSS RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, as XM6
-XM9 B2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out about 2
-XM10 B2 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XM11 B3 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.18 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ fan-out about 2
-XM12 B3 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ ratio sets CK0 duty near half at ff and ss
-XM13 OUT B3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ drives toggle CK, about 12 fF with wire
-XM14 OUT B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ edges equal to XM13's
+XM5 B1 SET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, so mismatch moves CK0's duty less
+XM6 B1 SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as wide as XM5, threshold well below the sagging SET and early on its slow rise
+XM7 OUT B1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives toggle CK, about 12 fF with wire and the assembler input
+XM8 OUT B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ ratio sets CK0 duty near half at ff and ss
 .ends
