@@ -126,11 +126,11 @@ Second review
        single-ended output buffer pulses CK0 and adds a whole ring period.
      - serious
      - The shifter's cross-coupled stage is sized so that it holds its state while IN and INB
-       stall together near mid-rail. SET then only sags (to about 1 V at the worst corner in the
-       shifter's block run) and the single output buffer does not pulse, so no extra latch is
-       fitted.
-     - A scratch block run of the shifter with stalled mid-rail inputs, outside CI, and the
-       ``carry`` bench across both T3 edges at every corner. A bisection of the stop time onto
+       stall together near mid-rail. The held-high node then only sags (to 1.0 V at ff_cold,
+       with the inputs 5% of VDDRO apart against the held state) and the single output buffer
+       does not pulse, so no extra latch is fitted.
+     - The ``stall`` bench (no row, run with ``signoff sim``) holds both states at every corner,
+       and the ``carry`` bench runs across both T3 edges at every corner. A bisection of the stop time onto
        both T3 decision points in the ``carry`` bench is pending.
    * - S3
      - A Q7 wrap just before the stop reaches the assembler after LATCH, so the last wrap is lost

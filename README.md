@@ -26,7 +26,10 @@ Every figure below is from the schematic netlists with estimated wire loads (no 
 drawn yet), simulated in ngspice by `signoff run signoff/levelstamp.toml` on this tree, with the
 assembler co-simulated where the bench needs a code. A figure is the worst over the corners that
 its row names. The calmode figures were taken with `signoff sim signoff/levelstamp.toml calmode`
-after the calibration offset was set to its typical value.
+after the calibration offset was set to its typical value. The level shifter and toggle stage were
+resized after the whole run, and the power and counter rows were then taken again with
+`signoff sim signoff/levelstamp.toml power --corner tt` and
+`signoff sim signoff/levelstamp.toml counter --corner ff_cold` (and `--corner ss_hot`).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -37,10 +40,11 @@ after the calibration offset was set to its typical value.
 | DNL over the stop sweep (dnl) | 0.6 LSB | 0.125 LSB | tt, ss_hot, ff_cold | met, schematic |
 | carry error (carry_error) | 1 LSB | 0.56 LSB | ss_hot | met |
 | carry bubbles (carry_bubbles) | 0 | 1 | ss_hot | missed, open |
-| active power (power) | 1.3 mW | 1.27 mW | tt | met |
+| active power (power) | 1.3 mW | 1.18 mW | tt | met |
 | idle current (idle_current) | 2 uA | 0.30 uA | ff, 85 C, 1.98 V | met |
 | held bits changed in 10 us (idle_hold) | 0 | 0 | ff, 85 C, 1.98 V | met |
 | DNL under mismatch, stretch (dnl_mismatch) | 0.9 LSB | 0.22 LSB | tt, 20 samples | met |
+| counts lost or gained by toggle stage 0 at a 440 ps input period (counter_miscounts, project row) | 0 | 0 | ff_cold and ss_hot, 20 samples each | met |
 | calibration conversion (calmode, project row) | 1 LSB | 1.14 LSB | ff_cold (tt 0.32, ss_cold 0.76, ss_hot 1.08) | missed, open |
 | calibrated 60 ns error, model LSB, jitter | | | | model not built |
 | assembler bench, reset test, flow | | | | not built |
@@ -92,7 +96,7 @@ other benches take 1.5 to 8 minutes each (idle about 8 against 2).
 | `spice/` | one subcircuit a block: quench, trigger, ring, comparator, levelshift, toggle, and the parents core and levelstamp |
 | `benches/` | ngspice decks of the sign-off benches, their fixture and the bench SPAD model |
 | `rtl/`, `tb/` | the code assembler and its one-vector wrapper for d_cosim |
-| `levelstamp/` | Python measurements (DNL, carry residual, bubbles), the sweep recorder and the sizing tables |
+| `levelstamp/` | Python measurements (DNL, carry residual, bubbles, counter miscounts and CK0 phases), the sweep recorder and the sizing tables |
 | `tests/` | Python tests, with recorded cases in `tests/cases/` |
 | `doc/` | the design review table and the design failure notes |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
