@@ -1,7 +1,7 @@
 * Level shifter and toggle stage 0 at 1.2 times the fastest ring rate
 .param vdd=1.8 vddro=1.8
 .param period=440p periods=40 treset=2n tstart=3n
-.param tend={tstart + periods * period + 1.5n}
+.param tend={tstart + (periods + 2) * period}
 .csparam period={period} periods={periods} tstart={tstart} tend={tend}
 
 * One gated inverter of a ring stage with its enable held on, so T3 and TB3 have the ring's edges
