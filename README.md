@@ -29,14 +29,18 @@ its row names. The calmode figures were taken with `signoff sim signoff/levelsta
 after the calibration offset was set to its typical value. The level shifter and toggle stage were
 resized after the whole run, and the power and counter rows were then taken again with
 `signoff sim signoff/levelstamp.toml power --corner tt` and
-`signoff sim signoff/levelstamp.toml counter --corner ff_cold` (and `--corner ss_hot`).
+`signoff sim signoff/levelstamp.toml counter --corner ff_cold` (and `--corner ss_hot`). After the
+change `signoff sim` also gave an LSB of 89.3 ps and a conversion error of 0.003 LSB at tt, an
+interval error of 0.83 LSB at ss_hot (0.67 before), a carry error of 0.56 LSB with the same single
+bubble at ss_hot, and an idle current of 0.31 uA with no held bit changed at ff_cold. The other
+corners of those rows were not run again.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | conversion error, tt (convert_tt) | 1 LSB | 0.02 LSB | tt | met |
 | conversion error, every corner (convert) | 1 LSB | 0.12 LSB | ss_cold | met |
 | LSB at VDDRO 1.8 V (lsb) | 150 ps | 104.5 ps | ss_hot (tt 89.2, ss_cold 101.8, ff_cold 77.0) | met, schematic |
-| 140-period interval (interval) | 1 LSB | 0.67 LSB | ss_hot | met |
+| 140-period interval (interval) | 1 LSB | 0.83 LSB | ss_hot | met |
 | DNL over the stop sweep (dnl) | 0.6 LSB | 0.125 LSB | tt, ss_hot, ff_cold | met, schematic |
 | carry error (carry_error) | 1 LSB | 0.56 LSB | ss_hot | met |
 | carry bubbles (carry_bubbles) | 0 | 1 | ss_hot | missed, open |
