@@ -6,7 +6,7 @@
 * 85 C, which would both drain the dynamic nodes and spend the idle current budget.
 
 * first stage, N1 = not N3 while CK is low
-XM1 P1 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair must raise N1 inside a 180 ps CK low phase (ss_hot); narrower misses counts
+XM1 P1 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair must raise N1 in a 180 ps CK low phase at ss_hot (360 ps period), where 1.5 um misses counts
 XM2 N1 CK P1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM1, clocked device next to N1
 XM3 N1 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unclocked, N1 may fall late in the CK high phase
 
