@@ -15,7 +15,7 @@ XM4 SET RESET VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=
 * needed for the gated ring's regeneration.
 
 * SET rises late, through XM4 after RESET falls, so CK0's rising edge trails its falling edge.
-* RESET carries no dummy, which lets it fall and release XM4 early, and the buffer has two
+* RESET carries no dummy, which lets it fall and turn XM4 on sooner, and the buffer has two
 * inverters with a low threshold in B1.
 
 * buffer
