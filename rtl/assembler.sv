@@ -1,11 +1,11 @@
 // levelstamp code assembler
 `timescale 1ps / 1ps
 
-// Offsets are the raw codes of a zero interval at tt. A calibration conversion starts through
-// the replica inverter, about 2.3 LSB late at tt, so its raw code is two short.
+// Offsets are the raw codes of a zero interval at tt. A calibration conversion starts and stops
+// through matched replica inverters, and its raw code reads about 0.6 LSB over 16 STOP periods at tt.
 module assembler #(
     parameter int OFFSET = 0,
-    parameter int CAL_OFFSET = -2
+    parameter int CAL_OFFSET = 1
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -49,9 +49,11 @@ XM2 RB R VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.9
 XM3 CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during a conversion
 XM4 CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during a conversion
 
-* replicate the quench inverter on STOP
+* replicate the quench inverter on STOP, once for the start and once for the stop
 XM5 STOPN STOP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4 $ same as the quench inverter
 XM6 STOPN STOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ same as the quench inverter
+XM87 REPLICAN STOP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4 $ same as the quench inverter
+XM88 REPLICAN STOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ same as the quench inverter
 
 * select the start source
 * STARTEDGE rises on the falling edge of SPKN, or of STOPN when CAL is high.
@@ -71,20 +73,63 @@ XM15 STARTCLKB STARTEDGE STARTGATE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 XM16 STARTGATE STARTEDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling edge timed
 XM17 STARTCLKB STARTEDGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rising edge not timed
 XM18 STARTCLKB STARTEDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rising edge not timed
-XM19 STARTCLK STARTCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one flip-flop clock
-XM20 STARTCLK STARTCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ drives one flip-flop clock
-XM21 SPARE STARTCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, matches the divider clock load on STOPCLKB
-XM22 SPARE STARTCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, matches the divider clock load on STOPCLKB
 
-* gate the stop clock
-XM23 STOPCLKB STOP STOPGATE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling edge timed
-XM24 STOPGATE STOPPEDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling edge timed
+* drive the start clock
+* This NAND has one input tied high so that it matches the stop clock's merging NAND.
+XM19 STARTCLK STARTCLKB STARTCLKMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling clock not timed
+XM89 STARTCLKMID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the stop clock's calibration input
+XM20 STARTCLK STARTCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ drives one flip-flop clock
+XM90 STARTCLK VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ held off, matches the stop clock's drain load
+XM21 SPARE STARTCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, matches the divider clock load on CALCLKB
+XM22 SPARE STARTCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, matches the divider clock load on CALCLKB
+
+* close the stop gates after the stop
+* The normal gate is closed in calibration mode and the calibration gate in normal mode.
+* STOPPEDB sees the load that the stop gate put on it alone.
+XM24 STOPPEDX STOPPEDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same load on STOPPEDB as the start gate on STARTEDB
+XM26 STOPPEDX STOPPEDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same load on STOPPEDB as the start gate on STARTEDB
+XM91 STOPGATE STOPPEDX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+XM92 STOPGATE CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+XM93 STOPGATEMID CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, not timed
+XM94 STOPGATE STOPPEDX STOPGATEMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, not timed
+XM95 CALGATE STOPPEDX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+XM96 CALGATE CALB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+XM97 CALGATEMID CALB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, not timed
+XM98 CALGATE STOPPEDX CALGATEMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, not timed
+
+* gate the stop clock in normal mode
+XM23 STOPCLKB STOP STOPGATEN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling edge timed
+XM99 STOPGATEN STOPGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling edge timed
 XM25 STOPCLKB STOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rising edge not timed
-XM26 STOPCLKB STOPPEDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rising edge not timed
-XM27 STOPCLK STOPCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one flip-flop clock
-XM28 STOPCLK STOPCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ drives one flip-flop clock
-XM29 DIVIDECLK STOPCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider is not timed
-XM30 DIVIDECLK STOPCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, divider is not timed
+XM100 STOPCLKB STOPGATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rising edge not timed
+XM29 SPARE3 STOPCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, matches the divider clock load on CALCLKB
+XM30 SPARE3 STOPCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, matches the divider clock load on CALCLKB
+
+* select the calibration stop edge
+* A copy of the start source mux with its SPKN input tied high, as SPKN idles. CALEDGE rises
+* on the falling edge of REPLICAN in calibration mode and stays low in normal mode.
+XM101 CALEDGE VDD CALSELECTMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XM7
+XM102 CALEDGE CAL CALSELECTMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XM8
+XM103 CALSELECTMID CALB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XM9
+XM104 CALSELECTMID REPLICAN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XM10
+XM105 CALSELECTHIGH CAL VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ as XM11
+XM106 CALEDGE VDD CALSELECTHIGH VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ as XM12
+XM107 CALSELECTREPLICA CALB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ as XM13
+XM108 CALEDGE REPLICAN CALSELECTREPLICA VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ as XM14
+
+* gate the stop clock in calibration mode
+XM109 CALCLKB CALEDGE CALCLKGATE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XM15
+XM110 CALCLKGATE CALGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XM16
+XM111 CALCLKB CALEDGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM17
+XM112 CALCLKB CALGATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM18
+XM113 DIVIDECLK CALCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, divider is not timed
+XM114 DIVIDECLK CALCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, divider is not timed
+
+* merge the two stop clocks
+XM27 STOPCLK STOPCLKB STOPCLKMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling clock not timed
+XM115 STOPCLKMID CALCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling clock not timed
+XM28 STOPCLK STOPCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ drives one flip-flop clock, as XM20
+XM116 STOPCLK CALCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ drives one flip-flop clock, as XM20
 
 * hold the start and the stop
 * The start flip-flop samples WINDOW, so a photon outside the window clocks in a zero.
