@@ -1,10 +1,48 @@
 * Start and stop trigger
 
-* Static flip-flop, rising edge, asynchronous reset
+* Start and stop flip-flop, rising edge, asynchronous reset
 .subckt trigger_flop D CK R RB Q QN VDD VSS
 
 * Every PMOS here and in the trigger is 0.2 um long. At 0.15 um the pfet_01v8 leaks
 * about 50 nA per um at ff and 85 C, which alone would exceed the idle budget.
+
+* invert the clock
+XM1 CKN CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the master keeper and the pass gates, so the keeper closes promptly
+XM2 CKN CK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the NMOS for equal edges
+
+* sample D while CK is low
+XM3 D CKN MASTER VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, D is slow
+XM4 D CK MASTER VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ a rising D reaches the master sharply, which narrows the window of late decisions
+
+* hold the master, RB forces MASTERB high
+XM5 MASTERB MASTER MASTERMID VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ stack of two, master loop gain against the slave and keeper load
+XM6 MASTERMID RB VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ stack of two, master loop gain against the slave and keeper load
+XM7 MASTERB MASTER VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weaker than the NMOS stack, keeps the master trip point low
+XM8 MASTERB RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset only
+XM9 MASTER MASTERB MASTERKN VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ keeper regenerates the master, stack of two
+XM10 MASTERKN CK VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ keeper regenerates the master, stack of two
+XM11 MASTER MASTERB MASTERKP VDD sky130_fd_pr__pfet_01v8 w=2.25 l=0.2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ keeper regenerates the master, stack of two, L 0.2 for leakage
+XM12 MASTERKP CKN VDD VDD sky130_fd_pr__pfet_01v8 w=2.25 l=0.2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ keeper regenerates the master, stack of two, L 0.2 for leakage
+
+* pass the master while CK is high
+XM13 MASTERB CK QN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ carries the timed fall of QN
+XM14 MASTERB CKN QN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the NMOS, passes the rising QN
+
+* hold the slave, R clears Q and sets QN
+XM15 Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, falling Q not timed
+XM16 Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset only
+XM17 Q QN SLAVEMID VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the stop edge
+XM18 SLAVEMID R VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the stop edge
+XM19 QN RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset only
+XM20 QN Q SLAVEKN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+XM21 SLAVEKN CKN SLAVEKR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+XM22 SLAVEKR RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper, released by R
+XM23 QN Q SLAVEKP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+XM24 SLAVEKP CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+.ends
+
+* Divider flip-flop, minimum size
+.subckt divider_flop D CK R RB Q QN VDD VSS
 
 * invert the clock
 XM1 CKN CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives four gates
@@ -67,8 +105,8 @@ XM13 SELECTSTOPN CALB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.
 XM14 STARTEDGE STOPN SELECTSTOPN VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ stack of two, rising STARTEDGE is timed
 
 * gate the start clock
-* The clock gates close once their own flip-flop has set, so each clock pulse ends
-* two gates after QN falls and no later edge reaches the flip-flop.
+* The clock gates close once their own flip-flop has set, so no later edge reaches the
+* flip-flop. The start clock pulse ends two gates after QN falls, the stop clock pulse four.
 XM15 STARTCLKB STARTEDGE STARTGATE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling edge timed
 XM16 STARTGATE STARTEDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, falling edge timed
 XM17 STARTCLKB STARTEDGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rising edge not timed
@@ -157,10 +195,10 @@ XM43 CLEAR STARTED VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1
 XM44 CLEAR CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
 XM45 CLEARB CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
 XM46 CLEARB CLEAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives four flip-flops
-XDIVIDE0 TOGGLE0 DIVIDECLK CLEAR CLEARB COUNT0 COUNTB0 VDD VSS trigger_flop
-XDIVIDE1 TOGGLE1 COUNTB0 CLEAR CLEARB COUNT1 COUNTB1 VDD VSS trigger_flop
-XDIVIDE2 TOGGLE2 COUNTB1 CLEAR CLEARB COUNT2 COUNTB2 VDD VSS trigger_flop
-XDIVIDE3 TOGGLE3 COUNTB2 CLEAR CLEARB COUNT3 COUNTB3 VDD VSS trigger_flop
+XDIVIDE0 TOGGLE0 DIVIDECLK CLEAR CLEARB COUNT0 COUNTB0 VDD VSS divider_flop
+XDIVIDE1 TOGGLE1 COUNTB0 CLEAR CLEARB COUNT1 COUNTB1 VDD VSS divider_flop
+XDIVIDE2 TOGGLE2 COUNTB1 CLEAR CLEARB COUNT2 COUNTB2 VDD VSS divider_flop
+XDIVIDE3 TOGGLE3 COUNTB2 CLEAR CLEARB COUNT3 COUNTB3 VDD VSS divider_flop
 
 * Feed each divider stage from an inverter on COUNT rather than from COUNTB, so that the
 * master input gate never shares charge with the slave node it would otherwise hang on.
@@ -188,12 +226,12 @@ XM63 ALLOW CAL ALLOWMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XM64 ALLOWMID LASTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
 XM65 ALLOW CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
 XM66 ALLOW LASTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
-XM67 ARMB STARTED ARMMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
-XM68 ARMMID ALLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
-XM69 ARMB STARTED VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
-XM70 ARMB ALLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
-XM71 ARM ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 5 ns to settle
-XM72 ARM ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds D against the master charge at the clock fall
+XM67 ARMB STARTED ARMMID VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stack of two, drives the large ARM inverter
+XM68 ARMMID ALLOW VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stack of two, drives the large ARM inverter
+XM69 ARMB STARTED VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the large ARM inverter
+XM70 ARMB ALLOW VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the large ARM inverter
+XM71 ARM ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ARM rises sharply into the stop master
+XM72 ARM ARMB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ARM rises sharply through the master PMOS pass gate
 
 * delay LATCH after the stop
 XM73 DELAY1 STOPPED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on STOPPED
