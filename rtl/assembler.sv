@@ -2,10 +2,11 @@
 `timescale 1ps / 1ps
 
 // Offsets are the raw codes of a zero interval at tt. A calibration conversion starts and stops
-// through matched replica inverters, and its raw code reads about 0.6 LSB over 16 STOP periods at tt.
+// through matched replica inverters. Its raw code reads 0.53 LSB over 16 T_STOP / LSB at tt,
+// which is the truncation's half LSB, so its offset is zero.
 module assembler #(
     parameter int OFFSET = 0,
-    parameter int CAL_OFFSET = 1
+    parameter int CAL_OFFSET = 0
 ) (
     input  logic        clk,
     input  logic        rst_n,

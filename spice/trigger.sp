@@ -11,7 +11,7 @@ XM1 CKN CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 XM2 CKN CK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the NMOS for equal edges
 
 * sample D while CK is low
-XM3 D CKN MASTER VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, D is slow
+XM3 D CKN MASTER VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a falling D is not timed
 XM4 D CK MASTER VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ a rising D reaches the master sharply, which narrows the window of late decisions
 
 * hold the master, RB forces MASTERB high
