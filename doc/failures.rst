@@ -73,6 +73,35 @@ Weak keeper PMOS
    ss_cold stayed at 0.44 V and 0.67 V for more than 1.5 ns. The keeper PMOS is now 0.84 um,
    which costs 4.5% of stage delay. Exact-edge stops at ss_cold still take over 1.6 ns to settle.
 
+Calibration read short
+   The replica inverter on STOP delayed only the calibration start, so the calibration interval
+   read 1.2 to 3.1 LSB short over the corners and one constant offset left up to 1.14 LSB. A
+   second replica, a copy of the start mux and a copy of the start clock gate now drive the stop
+   clock in calibration mode through a NAND, and the start clock driver became a matching NAND,
+   so start and stop pass the same stages.
+
+Calibration offset rounded the wrong way
+   The calibration offset was first set to 1 from the raw tt reading of +0.53 LSB, which put
+   ff_cold at 1.25 LSB. The code truncates, so half an LSB is expected with no offset at all.
+   CAL_OFFSET is 0.
+
+Calibration bench had no LSB at ss_cold
+   The calmode bench timed the ring up to the 102nd rise of T0, which never comes at ss_cold in
+   the 128 ns of 16 STOP periods of 8 ns. The ring is now timed over rises 2 to 82.
+
+Late stop near a STOP edge
+   The minimum-size master latch of the trigger flip-flop took up to 1.4 ns to resolve when ARM
+   rose with the STOP edge (tau 59 ps at tt, 94 ps at ss_hot), because it was written through a
+   0.42 um pass gate from a minimum-size ARM inverter and sat near 0.95 V at the clock edge. A
+   buffer between master and slave did not help, and larger loop devices alone levelled off near
+   tau 35 ps. A wide PMOS pass gate, a strong ARM chain and a sized master loop bring tau to
+   30.5 ps at tt and 64.7 ps at ss_hot. The divide-by-16 keeps the minimum-size flip-flop.
+
+Photon bench lost its search state
+   The first photon deck failed because alterparam through ``$&`` keeps six significant digits,
+   and because vectors made with ``let`` are lost when a new transient plot starts. The photon
+   shift is split into a coarse and a fine part, and the search state lives in the const plot.
+
 Comparator near mid-rail at ss_cold
    With 100 mV around 0.75 V the comparator takes 820 ps to decide, because the input pair is
    barely on. The comparators see regenerated inputs, where they decide in 187 ps, because LATCH
@@ -107,6 +136,38 @@ Short CK high phase
    With a short CK high phase the precharge cut off the third stage and the N3 keeper pulled
    N3 back, so counts were missed. CK0's duty is set near half and the first stage was widened.
 
+Two-inverter buffer, first cut
+   A shifter buffer of B1 into a 1.6/0.64 um output driver, with the dummy on RESET kept, lost
+   39 counts at ss_hot with a 340 ps input period, because CK0 rose 244 ps after T3 but fell
+   only 165 ps after it. SET rises late, through XM4 after RESET falls, and the old four-inverter
+   chain had hidden that. RESET's dummy was removed and the output driver is now 2.4/0.8 um, which
+   gives CK0 phases of 220 and 217 ps at a 440 ps period.
+
+Small or skewed output driver
+   A 2.0/0.5 um driver balanced CK0's phases but its slow fall gave 28 miscounts at 340 ps with
+   the old toggle stage, and a 1.6/0.64 um driver with a 1.5 um toggle first stage gave 2
+   miscounts at 400 ps. The 2.4/0.8 um driver is used.
+
+Weaker cross-coupled PMOS
+   At 0.84 um the shifter's cross-coupled PMOS let the stage flip in a stall at ff_cold with the
+   inputs 5% of VDDRO apart (SET and CK0 went to 0 V). The pair stays 1.2 um. Even that pair flips
+   with the inputs 10% apart.
+
+Toggle first stage too narrow
+   With the toggle's first stage at 1.0 um Q0 toggled on some CK0 falling edges at 440 ps at
+   ss_hot. At 1.2 um it failed at 400 ps, and at 1.5 um it lost 13 counts at 360 ps. At 2.0 um it
+   passes at 360 ps and fails at 340 ps, which leaves margin at the 440 ps of the counter row.
+
+Counter bench ended too soon
+   At a 1077 ps input period the counter run ended less than two periods after the last input
+   rise, and the post step refused it. The deck now runs two more periods after the last one.
+
+Counter miscount not reproduced at the real rate
+   The miscount that one of 30 mismatch samples showed at a 240 ps period was not reproduced by
+   the counter bench at 440 ps (1.2 times the fastest ring's rate): the minimum-size first buffer
+   inverter gave no miscount in 20 samples at ff_cold or ss_hot. Its shortest CK0 phase was
+   160.8 ps at ss_hot against 194.4 ps with the wider buffer now in the shifter.
+
 Integration
 -----------
 
@@ -116,10 +177,30 @@ Sweep started below the shortest interval
    sweep now starts at transition 12, above 0.7 ns at every corner.
 
 Codes out of order from step control
-   At ff_cold and ss_hot the carry bench read single codes out of order at bin edges. With the
-   relative tolerance at 1e-4 in place of 1e-3 the ff_cold carry run reads every code in order,
-   so the sweep and carry benches now run at 1e-4. One bubble remains at ss_hot and is listed as
-   open.
+   At ff_cold and ss_hot the carry and sweep benches read single codes out of order at bin
+   edges, 29 29 30 29 30 30 at ss_hot and a 12 between two 11s at ff_cold. Those benches ran
+   every conversion one after another in one long transient, so each conversion's ring phase
+   carried a few picoseconds of the step control's history, and a rerun of the six ss_hot stops
+   at a relative tolerance of 1e-5 with a 2 ps maximum step moved the bin edge by about 20 ps
+   and read them in order. Tightening the tolerance to 1e-4 made the runs three times slower and
+   left the ss_hot bubble. Every conversion now leaves one shared transient just before its own
+   stop edge (the simulator is forked there), so all of them share one history up to the stop,
+   and the sweep and carry read no bubble at tt, ss_hot and ff_cold at the default tolerance.
+
+Stops placed half an LSB off
+   The first pass estimates where a stop freezes the ring from the ring's start, which puts the
+   sweep's first bin edge up to about 0.6 LSB away from where it lies (seven steps of the first
+   code in place of four at tt, nine at ff_cold). The sweep and carry benches now bisect the edge
+   within an LSB either side of the estimate in five conversions and start half an LSB before it.
+
+Conversion benches too slow
+   A stop sweep took 28 to 34 minutes at one corner. Restarting each conversion from reset
+   with ``reset`` re-read the kit's models (about 12 s a conversion), a 100 MHz assembler clock
+   from a pulse source cost about 90 time steps in each conversion, and XSPICE sets the
+   truncation tolerance to 1 for the whole circuit, which a looser tolerance cannot undo without
+   a 5% error in the ring period. The clock is now a digital oscillator gated on after each
+   stop, and each conversion is forked from the shared transient, so a sweep costs about 100 time
+   steps a conversion.
 
 Icarus co-simulation stalled
    A convert run with the assembler co-simulated through Icarus (d_cosim with ivlng) stopped
