@@ -153,15 +153,16 @@ class Channel:
             self.simulator.command(f"stop when time > {pause:.9e}")
         self.simulator.command(f"tran 10p {end:.9e} 0 1n")
 
-    def convert(self, interval, extra=None):
+    def convert(self, interval, extra=None, advance=True):
         """From the paused shared run, convert with STOP at the interval after the photon.
 
-        Returns [code, photon, stop rise] and whatever extra(time, probe) adds."""
+        The shared run first moves on to just before the stop unless advance is false. Returns
+        [code, photon, stop rise] and whatever extra(time, probe) adds."""
         stop = PHOTON + interval
         now = self.simulator.time()
         if now > stop - FORK_MARGIN:
             raise SimulationError(f"the shared run is at {now:.4e} s, past the stop at {stop:.4e} s")
-        if now < stop - FORK_LEAD:
+        if advance and now < stop - FORK_LEAD:
             self.simulator.pause_after(stop - FORK_LEAD)
 
         def work(simulator):
@@ -186,47 +187,55 @@ def long_lsb(pairs):
     return extra
 
 
+def find_edge(channel, estimate, lsb, code):
+    """The stop interval at which the channel starts to read code, bisected within an LSB of the estimate.
+
+    The ring map takes its freeze delay from the ring's start, which can put an edge up to half an
+    LSB off, so every stop is placed from a bisected edge. The shared run must be paused before
+    the window."""
+    low, high = estimate - lsb, estimate + lsb
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        found = channel.convert(middle, advance=False)[0]
+        print(f"bisection: {middle * 1e12:.2f} ps reads {found:.0f}", file=sys.stderr)
+        low, high = (low, middle) if found >= code else (middle, high)
+    return (low + high) / 2
+
+
 def run_pair(channel, ring, setup):
-    """A reference conversion and a long one, ends a known number of bins apart."""
+    """A reference conversion and a long one, each at a bin centre, ends a known number of bins apart."""
     pairs = setup.get("long_periods") or math.floor(setup["long_time"] / ring.period)
-    reference, long = setup["reference"], 8 * pairs + 6
-    stops = [(ring.stop_for(reference) + ring.stop_for(reference + 1)) / 2,
-             (ring.stop_for(long) + ring.stop_for(long + 1)) / 2]
-    end = PHOTON + stops[1] + LATCH_WAIT + 6 * CLOCK_PERIOD
-    channel.run(end, pause=PHOTON + stops[0] - FORK_LEAD)
-    code_reference, photon, stop = channel.convert(stops[0])
-    interval_reference = stop - photon
-    code_long, photon, stop, lsb = channel.convert(stops[1], long_lsb(pairs))
-    interval_long = stop - photon
+    reference, long, lsb = setup["reference"], 8 * pairs + 6, ring.lsb
+    estimates = [ring.stop_for(reference), ring.stop_for(long)]
+    end = PHOTON + estimates[1] + 2 * lsb + LATCH_WAIT + 6 * CLOCK_PERIOD
+    channel.run(end, pause=PHOTON + estimates[0] - 1.5 * lsb - FORK_LEAD)
+    results = []
+    for number, estimate, extra in [(reference, estimates[0], None), (long, estimates[1], long_lsb(pairs))]:
+        channel.simulator.pause_after(PHOTON + estimate - 1.5 * lsb - FORK_LEAD)
+        centre = find_edge(channel, estimate, lsb, number) + lsb / 2
+        results.append(channel.convert(centre, extra))
+    (code_reference, photon, stop), (code_long, photon_long, stop_long, long_lsb_found) = results
     print(f"code_reference = {code_reference:.0f}")
     print(f"code_long = {code_long:.0f}")
     print(f"expected_difference = {long - reference}")
     if code_reference < 0 or code_long < 0:
         raise MeasurementError("a conversion gave no valid code")
-    error = measure.conversion_error(Conversion(interval_reference, int(code_reference)),
-                                     Conversion(interval_long, int(code_long)), lsb)
-    return {"error_lsb": abs(error), "lsb_ps": lsb * 1e12}
+    error = measure.conversion_error(Conversion(stop - photon, int(code_reference)),
+                                     Conversion(stop_long - photon_long, int(code_long)), long_lsb_found)
+    return {"error_lsb": abs(error), "lsb_ps": long_lsb_found * 1e12}
 
 
 def run_sweep(channel, ring, setup, folder):
-    """Stops in LSB/8 steps from half an LSB before the edge of code `first`, found by bisection.
-
-    The freeze delay of the ring map is taken from the ring's start and can put the edge up to
-    half an LSB off, so the edge is bisected within an LSB either side of the estimate first."""
+    """Stops in LSB/8 steps from half an LSB before the bisected edge of code `first`."""
     estimate, lsb = ring.stop_for(setup["first"]), ring.lsb
     step, count = lsb / 8, 8 * setup["bins"]
-    low, high = estimate - lsb, estimate + lsb
-    end = PHOTON + high + (count + 8) * step + LATCH_WAIT + 6 * CLOCK_PERIOD
+    end = PHOTON + estimate + lsb + (count + 8) * step + LATCH_WAIT + 6 * CLOCK_PERIOD
     channel.run(end, pause=PHOTON + estimate - 1.5 * lsb - FORK_LEAD)
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        code = channel.convert(middle)[0]
-        print(f"bisection {middle * 1e12:.2f} ps reads {code:.0f}", file=sys.stderr)
-        low, high = (low, middle) if code >= setup["first"] else (middle, high)
-    start = float(f"{(low + high) / 2 - lsb / 2:.9e}")
+    edge = find_edge(channel, estimate, lsb, setup["first"])
+    start = float(f"{edge - lsb / 2:.9e}")
     step = float(f"{step:.9e}")
 
-    # Record the run as the post step and make sweep read it
+    # Record the run as make sweep reads it
     folder = Path(folder)
     (folder / "lsb.txt").write_text(f"lsb {lsb:.9e}\n")
     lines = []
