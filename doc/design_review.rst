@@ -141,13 +141,80 @@ Second review
      - pending: wrap counting and its logic bench over every clock phase.
    * - S4
      - In calibration mode the start passes through the replica inverter and the stop does not,
-       so the ring runs 16 T_STOP less the replica delay. At ff_cold a 150 ps replica adds
-       0.31 LSB to a calibrated 60 ns interval.
+       so the ring runs 16 T_STOP less the replica delay. The first circuit read 1.2 LSB short at
+       ss_cold and 3.1 LSB at ss_hot and ff_cold, so one constant offset left up to 1.14 LSB.
      - moderate
-     - The assembler subtracts a separate calibration offset (CAL_OFFSET = -2, its typical
-       value) from a calibration code. The offset measured on transistors runs from 1.2 LSB at
-       ss_cold to 3.1 LSB at ss_hot and ff_cold, so the constant alone leaves up to 1.14 LSB. A
-       matching replica on the stop path in calibration mode is the planned fix, and the model
-       is to apply the calibration-mode offset measured at each corner.
-     - ``calmode`` bench, every corner, which misses at ss_hot and ff_cold and is open. The
-       model's share is pending.
+     - A second replica, matched to the first and to the quench inverter, drives a copy of the
+       start mux and clock gate onto the stop clock in calibration mode, so start and stop pass
+       the same stages. CAL_OFFSET is 0.
+     - ``calmode`` row at every corner, with both replica outputs probed before the first and
+       the 16th STOP edge. The model's share is pending.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The first circuit's CI took 287 CPU-minutes, so splitting benches alone cannot bring it to
+       30 minutes on 8 cores, and a machine with 2 cores would need over two hours.
+     - serious
+     - Every conversion of the convert, interval, sweep and carry benches is forked from one
+       shared transient just before its own stop, the assembler's clock is a digital oscillator
+       gated on after each stop at 2 GHz (its 100 MHz timing is the flow's), and the idle bench
+       runs without the assembler clock and skips devices that hold still.
+     - CI's run time, bench by bench in the README.
+   * - 13
+     - The calmode bench's 2.5 ns STOP leaves the replica inverters unrecovered at the 16th edge,
+       so a matched stop replica is not matched there.
+     - serious
+     - The calmode bench runs STOP at 8 ns, and the quench inverter and both replicas keep one
+       size.
+     - ``calmode`` row at every corner, which prints how far each replica is from its rail
+       before the first and the 16th edge.
+   * - 14
+     - A crossed case kept as a corner would run every locked row there, at about 52 CPU-minutes
+       a corner.
+     - moderate
+     - Supply and temperature crossings are project rows on the existing corners with ``at``,
+       and the process skews and passive crossings are ``make corners``, run outside CI.
+     - Rows ``convert_ss_cold_low_vdd`` and ``convert_ff_hot``, and doc/corners.rst.
+   * - 15
+     - A counter row at the real ring rate cannot see the miscount that mismatch caused at a
+       240 ps period.
+     - moderate
+     - The shifter's first buffer inverter is 0.84/0.84 um and its buffer has two stages, which
+       raises the shortest CK0 phase at a 440 ps input period from 160.8 to 194.4 ps at ss_hot.
+       The counter bench at 440 ps did not miscount on the minimum-size buffer either, in 20
+       samples at ff_cold and ss_hot, so the bench does not show the old miscount.
+     - ``counter_miscounts`` row, 20 samples at ff_cold and ss_hot, with the shortest CK0 phase
+       printed as the margin.
+   * - 16
+     - A photon inside the stop flip-flop's arming time can give any code between two edges'
+       codes, in a window far narrower than a 10 ps walk.
+     - moderate
+     - The trigger flip-flop's master writes through a wide PMOS pass gate from a strong ARM
+       chain and has a sized loop, which brings its resolving time constant from 59 to 30.5 ps at
+       tt and from 94 to 64.7 ps at ss_hot.
+     - ``photon_error`` row at tt and ss_hot, which bisects the photon onto the decision point
+       and fits the time constant.
+   * - 17
+     - LVS drops the shorted dummy loads, so a drawing without a dummy passes.
+     - minor
+     - The sum of wiring, gate and junction capacitance on each ring node of the extracted core
+       is held equal within 3%.
+     - ``tests/test_node_balance.py`` on the extracted core, in CI.
+   * - B1
+     - The stop sweep at ff_cold read a 12 between two 11s, a code out of order that no row
+       judged, and the carry bench read one at ss_hot.
+     - moderate
+     - Each conversion now shares the ring's simulated history up to its own stop, which removed
+       the flickers at the default tolerance, and the sweep's bubbles are a row of their own.
+     - ``sweep_bubbles`` row at every corner, beside ``carry_bubbles``.

@@ -199,8 +199,23 @@ Conversion benches too slow
    from a pulse source cost about 90 time steps in each conversion, and XSPICE sets the
    truncation tolerance to 1 for the whole circuit, which a looser tolerance cannot undo without
    a 5% error in the ring period. The clock is now a digital oscillator gated on after each
-   stop, and each conversion is forked from the shared transient, so a sweep costs about 100 time
-   steps a conversion.
+   stop, each conversion is forked from the shared transient, and devices whose terminals have not
+   moved are not evaluated again (about 19% fewer CPU seconds, with the stop timing moved by
+   0.03 ps), so a sweep costs about 100 time steps a conversion.
+
+Idle bench too slow
+   The idle bench took 16 minutes. Its 100 MHz assembler clock switched a thousand times through
+   the 10 us hold for nothing, and a 2 ns maximum step took 5,000 steps where STOP's edges already
+   set the steps. The clock now stays off, the maximum step is 10 ns and devices that hold still
+   are not evaluated again, which brings the run to about 6 minutes. A sine on STOP's driver, to
+   spare the solver the pulse source's corners, made it slower (over 10 minutes), and so did
+   200 ps input edges.
+
+Counter bench at VDDRO 1.5 V
+   At ss_cold the shifter driven at 440 ps does not switch at all, old buffer or new, because
+   440 ps is 1.2 times the rate of the fastest ring on a 1.98 V VDDRO and a ring on 1.5 V runs at
+   about 1292 ps. At 1.2 times its own rate (1077 ps) the shortest CK0 phase is 498 ps. The
+   counter row keeps ff_cold and ss_hot.
 
 Icarus co-simulation stalled
    A convert run with the assembler co-simulated through Icarus (d_cosim with ivlng) stopped

@@ -27,11 +27,17 @@ FORK_LEAD = 100e-12
 FORK_MARGIN = 20e-12
 BISECTIONS = 5
 
+# The first pass stops FIRST_STOP after the photon and maps MAPPED rises of T0, enough at the
+# slowest ring (about 1.2 ns a period); later transitions are extrapolated by whole periods, and
+# the bisection of every edge takes up what that misses.
+FIRST_STOP = 12e-9
+MAPPED = 8
+
 BENCHES = {
-    "convert": dict(kind="pair", reference=19, long_time=20e-9, first_stop=32e-9, mapped=22),
-    "interval": dict(kind="pair", reference=19, long_periods=140, first_stop=32e-9, mapped=22),
-    "sweep": dict(kind="sweep", first=12, bins=9, first_stop=12e-9, mapped=8),
-    "carry": dict(kind="sweep", first=28, bins=5, first_stop=12e-9, mapped=8),
+    "convert": dict(kind="pair", reference=19, long_time=20e-9),
+    "interval": dict(kind="pair", reference=19, long_periods=140),
+    "sweep": dict(kind="sweep", first=12, bins=9),
+    "carry": dict(kind="sweep", first=28, bins=5),
 }
 
 PROBES = ["stop", "latch", "xdut.spkn", "xdut.s", "xdut.xcore.t0", "xdut.xcore.t1", "xdut.xcore.t2",
@@ -127,6 +133,10 @@ def deck(header, netlist, root=ROOT):
         if not line.lower().startswith(".include"):
             lines.append(line.replace("$ROOT", str(root)))
     lines.append(f".param tcycle=1u treset={RESET} twindow={RESET} tphoton={PHOTON} clockperiod={CLOCK_PERIOD}")
+
+    # Devices whose terminals have not moved are not evaluated again, which most of the counter
+    # and the divider are at any time; it moved the stop timing by 0.03 ps in a conversion
+    lines.append(".option bypass=1")
     lines += [line for line in Path(header).read_text().splitlines() if line.startswith(".param")]
     return "\n".join(lines) + "\n.end\n"
 
@@ -271,8 +281,8 @@ def main(argv=None):
         channel = Channel(simulator, float(os.environ["SIGNOFF_VDD"]))
 
         # Map the ring's transitions in one run with a late stop
-        channel.run(PHOTON + setup["first_stop"] + 2e-9, stop=PHOTON + setup["first_stop"])
-        ring = ring_map(simulator.vector("time"), channel.probes(), setup["mapped"])
+        channel.run(PHOTON + FIRST_STOP + 2e-9, stop=PHOTON + FIRST_STOP)
+        ring = ring_map(simulator.vector("time"), channel.probes(), MAPPED)
         print(f"mapped: period {ring.period * 1e12:.3f} ps, freeze delay {ring.freeze_delay * 1e12:.2f} ps",
               file=sys.stderr)
         found = run_pair(channel, ring, setup) if setup["kind"] == "pair" else run_sweep(channel, ring, setup, folder)

@@ -11,16 +11,17 @@ from pathlib import Path
 from .measure import MeasurementError
 
 CONFIG = "corners/crossed.toml"
-BENCHES = ["lsb", "convert", "counter"]
-
-# Corners of corners/crossed.toml, with the crossing each one stands for
+# Corners of corners/crossed.toml and the benches run there. The counter bench drives the
+# shifter at 1.2 times the fastest ring's rate (VDDRO 1.98 V), which a ring on 1.5 V never reaches,
+# so at VDDRO 1.5 V the counter is judged inside the whole conversion alone.
+WHOLE = ["lsb", "convert"]
 CROSSINGS = {
-    "sf_high_vdd": "sf, 27 C, Vdd 1.98 V, Vddro 1.50 V",
-    "sf_low_vdd": "sf, 27 C, Vdd 1.62 V, Vddro 1.98 V",
-    "fs_high_vdd": "fs, 27 C, Vdd 1.98 V, Vddro 1.50 V",
-    "fs_low_vdd": "fs, 27 C, Vdd 1.62 V, Vddro 1.98 V",
-    "ff_rc_high": "ff, 0 C, Vdd 1.62 V, Vddro 1.98 V, resistance and capacitance high",
-    "ss_rc_low": "ss, 85 C, Vdd 1.62 V, Vddro 1.98 V, resistance and capacitance low",
+    "sf_high_vdd": WHOLE,
+    "sf_low_vdd": WHOLE + ["counter"],
+    "fs_high_vdd": WHOLE,
+    "fs_low_vdd": WHOLE + ["counter"],
+    "ff_rc_high": WHOLE + ["counter"],
+    "ss_rc_low": WHOLE + ["counter"],
 }
 
 
@@ -72,7 +73,7 @@ def read_values(path, bounds):
 
 def simulate(corner, out):
     """Run the benches at one crossed corner; True when signoff ran them."""
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "1", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, *CROSSINGS[corner], "--corner", corner, "--samples", "1", "--out", str(out)]
     print(f"corners: {' '.join(command)}", flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
@@ -91,7 +92,7 @@ def table(results):
 
 
 def write(results, out):
-    command = f"signoff sim {CONFIG} {' '.join(BENCHES)} --corner NAME --samples 1"
+    command = f"signoff sim {CONFIG} BENCHES --corner NAME --samples 1"
     header = [f".. Written by `make corners` (python3 -m levelstamp.corners) from {command},",
               "   one run a corner.", ""]
     Path(out).write_text("\n".join(header) + table(results) + "\n")

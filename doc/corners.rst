@@ -1,0 +1,58 @@
+Crossed corners
+===============
+
+The locked corners pair each process with the supply and temperature that stress it most
+(ss_hot, ss_cold, ff_cold and tt). The specification's ranges also allow the crossings below,
+where a block could stop working without any locked corner seeing it. Each block's shortest bench
+was run once at each crossing, outside CI.
+
+Supply and temperature crossings are project rows on the existing corners, so CI judges them on
+every run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Row
+     - Corner and ``at``
+   * - ss, 0 C, VDD 1.62 V, VDDRO 1.98 V
+     - ``convert_ss_cold_low_vdd``
+     - ss_hot at 0 C
+   * - ss, 0 C, VDD 1.98 V, VDDRO 1.50 V
+     - every locked row
+     - ss_cold itself
+   * - ff, 85 C, VDD 1.62 V, VDDRO 1.98 V
+     - ``convert_ff_hot``
+     - ff_cold at 85 C
+
+A new process or passive corner would run every locked row there, so the process skews (sf, fs)
+and the passives against the transistors are corners of ``corners/crossed.toml`` instead, which
+includes the channel's configuration. ``make corners`` runs the lsb bench (ring) and the convert bench
+(quench, trigger, comparators and counter in a whole conversion) at each of them, and the counter
+bench (level shifter and toggle stage 0, one mismatch sample) where VDDRO is 1.98 V. The counter
+bench drives the shifter at 1.2 times the rate of the fastest ring, which a ring on a 1.5 V VDDRO
+never reaches, so there the counter is judged inside the conversion alone. The script writes the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supplies and passives
+   * - ``sf_high_vdd``
+     - sf, 27 C, VDD 1.98 V, VDDRO 1.50 V
+   * - ``sf_low_vdd``
+     - sf, 27 C, VDD 1.62 V, VDDRO 1.98 V
+   * - ``fs_high_vdd``
+     - fs, 27 C, VDD 1.98 V, VDDRO 1.50 V
+   * - ``fs_low_vdd``
+     - fs, 27 C, VDD 1.62 V, VDDRO 1.98 V
+   * - ``ff_rc_high``
+     - ff, 0 C, VDD 1.62 V, VDDRO 1.98 V, resistance and capacitance high
+   * - ``ss_rc_low``
+     - ss, 85 C, VDD 1.62 V, VDDRO 1.98 V, resistance and capacitance low
+
+Results
+-------
+
+.. include:: corners_table.rst
