@@ -7,10 +7,6 @@
 * The assembler plays no part in the hold, so its clock stays off
 .param clockdelay=20u
 
-* Devices whose terminals have not moved are not evaluated again, because nearly all of the
-* channel holds still through the 10 us
-.option bypass=1
-
 .control
 set num_threads=1
 save v(vdd) i(vdd) i(vddro) v(ph0) v(ph1) v(ph2) v(ph3) v(ck0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(latch)

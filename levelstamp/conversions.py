@@ -133,10 +133,6 @@ def deck(header, netlist, root=ROOT):
         if not line.lower().startswith(".include"):
             lines.append(line.replace("$ROOT", str(root)))
     lines.append(f".param tcycle=1u treset={RESET} twindow={RESET} tphoton={PHOTON} clockperiod={CLOCK_PERIOD}")
-
-    # Devices whose terminals have not moved are not evaluated again, which most of the counter
-    # and the divider are at any time; it moved the stop timing by 0.03 ps in a conversion
-    lines.append(".option bypass=1")
     lines += [line for line in Path(header).read_text().splitlines() if line.startswith(".param")]
     return "\n".join(lines) + "\n.end\n"
 
