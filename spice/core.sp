@@ -24,15 +24,4 @@ xdummyb2 VSS TB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * counter stage 0
 xtoggle0 CK0 RB Q0 QB0 VDD VSS toggle
 
-* estimated wiring, equal on the eight ring nodes
-cwire_t0 T0 VSS 2f
-cwire_t1 T1 VSS 2f
-cwire_t2 T2 VSS 2f
-cwire_t3 T3 VSS 2f
-cwire_tb0 TB0 VSS 2f
-cwire_tb1 TB1 VSS 2f
-cwire_tb2 TB2 VSS 2f
-cwire_tb3 TB3 VSS 2f
-cwire_latch LATCH VSS 4f
-cwire_ck0 CK0 VSS 1f
 .ends core
