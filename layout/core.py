@@ -25,8 +25,9 @@ LABEL = {"m2": (69, 5), "m3": (70, 5)}
 
 # Largest finger; wider devices are split into equal parallel fingers
 FINGER_MAX = 3.5
-# Pitches of the metal-2 tracks and the metal-3 columns
+# Pitches of the metal-2 tracks (buses and block channels) and the metal-3 columns
 TRACK = 0.6
+CENTER = 0.5
 COLUMN = 0.7
 # Space between neighbouring blocks, so that their wells stay 1.27 um apart
 BLOCK_GAP = 1.8
@@ -152,44 +153,35 @@ class Canvas:
         self.via2(x, y)
 
 
-def contact_column(canvas, x, y0, y1):
-    """Licons along a source or drain strip, with li and mcons over them."""
-    count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
-    middle = (y0 + y1) / 2
-    for index in range(count):
-        canvas.box("licon", x, middle + (index - (count - 1) / 2) * 0.34, 0.085, 0.085)
+def contact_plan(bottom, w):
+    """Licon and mcon centres along a source or drain strip, with the li and metal-1 extents."""
+    count = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    middle = bottom + w / 2
+    licons = [middle + (index - (count - 1) / 2) * 0.34 for index in range(count)]
     half = max((count - 1) * 0.17 + 0.165, 0.2)
-    canvas.rect("li", x - 0.085, middle - half, x + 0.085, middle + half)
-    mcons = max(1, int((2 * half - 0.17) / 0.36 + 1e-6) + 1)
-    for index in range(mcons):
-        canvas.box("mcon", x, middle + (index - (mcons - 1) / 2) * 0.36, 0.085, 0.085)
-    reach = (mcons - 1) * 0.18 + 0.145
-    return middle - reach, middle + reach
+    mcount = max(1, int((2 * half - 0.17) / 0.36 + 1e-6) + 1)
+    mcons = [middle + (index - (mcount - 1) / 2) * 0.36 for index in range(mcount)]
+    reach = (mcount - 1) * 0.18 + 0.145
+    return licons, (middle - half, middle + half), mcons, (middle - reach, middle + reach)
 
 
-def draw_mos(canvas, x, bottom, w, l, head_y, head_above):
-    """One MOS with its diffusion from bottom to bottom + w and its gate contact at head_y.
-
-    Returns the x of source, gate and drain and the metal-1 extent that the strips need."""
-    width = 0.58 + l
-    canvas.rect("diff", x, bottom, x + width, bottom + w)
-    source, gate, drain = x + 0.145, x + 0.29 + l / 2, x + 0.435 + l
-    if head_above:
+def draw_mos(canvas, x, bottom, w, l, head_y):
+    """One MOS with its diffusion from bottom to bottom + w and its poly contact at head_y."""
+    canvas.rect("diff", x, bottom, x + 0.58 + l, bottom + w)
+    gate = x + 0.29 + l / 2
+    if head_y > bottom:
         canvas.rect("poly", gate - l / 2, bottom - 0.13, gate + l / 2, head_y)
     else:
         canvas.rect("poly", gate - l / 2, head_y, gate + l / 2, bottom + w + 0.13)
     canvas.box("poly", gate, head_y, max(0.135, l / 2), 0.165)
     canvas.box("licon", gate, head_y, 0.085, 0.085)
-    canvas.box("li", gate, head_y, 0.165, 0.105)
-    canvas.box("mcon", gate, head_y, 0.085, 0.085)
-    canvas.box("m1", gate, head_y, 0.16, 0.16)
-    canvas.box("via1", gate, head_y, 0.075, 0.075)
-    canvas.box("m2", gate, head_y, 0.185, 0.185)
-    canvas.box("via2", gate, head_y, 0.1, 0.1)
-    canvas.box("m3", gate, head_y, 0.165, 0.165)
-    for column in (source, drain):
-        strip = contact_column(canvas, column, bottom, bottom + w)
-    return source, gate, drain, strip
+    licons, li, mcons, _ = contact_plan(bottom, w)
+    for column in (x + 0.145, x + 0.435 + l):
+        for y in licons:
+            canvas.box("licon", column, y, 0.085, 0.085)
+        canvas.rect("li", column - 0.085, li[0], column + 0.085, li[1])
+        for y in mcons:
+            canvas.box("mcon", column, y, 0.085, 0.085)
 
 
 def fingers(device):
@@ -206,19 +198,23 @@ def oriented(device):
     return device
 
 
+SPACE = {"li": 0.17, "m1": 0.14, "m3": 0.3}
+
+
 def clash(first, second):
-    """Two vertical stubs of different nets on one layer that come too close."""
-    layer, x, low, high, net = first
-    other_layer, other_x, other_low, other_high, other_net = second
+    """Two shapes of different nets on one layer that come too close."""
+    layer, x0, y0, x1, y1, net = first
+    other_layer, u0, v0, u1, v1, other_net = second
     if layer != other_layer or net == other_net:
         return False
-    reach, space = (0.40, 0.14) if layer == "m1" else (0.63, 0.3)
-    return abs(x - other_x) < reach and low < other_high + space and other_low < high + space
+    space = SPACE[layer] - 1e-6
+    return x0 < u1 + space and u0 < x1 + space and y0 < v1 + space and v0 < y1 + space
 
 
 class Block:
-    """A row of NMOS under a metal-2 channel and a row of PMOS over it, with the gate contacts on
-    the outer edges and a metal-3 column for each net that leaves the block.
+    """A row of NMOS under a metal-2 channel and a row of PMOS over it. Gate contacts sit on the
+    outer edges, with a track for each net that only reaches gates of one row, and sources on a
+    supply run straight out to the rails. Every net that leaves the block has a metal-3 column.
 
     Local y = 0 is the bottom of the VSS rail. The NMOS row may hold spacers, gaps where gates of
     another block come up into the channel on metal 3."""
@@ -226,82 +222,86 @@ class Block:
     def __init__(self, name, items, top_rail, outside, leaving=(), balanced=()):
         self.name = name
         self.top_rail = top_rail
+        self.rail = {"n": "VSS", "p": top_rail}
         self.leaving = set(leaving)
-        nmos, pmos = [], []
+        rows = {"n": [], "p": []}
         for item in items:
             if "spacer" in item:
-                nmos.append(item)
+                rows["n"].append(item)
             else:
-                (nmos if item["type"] == "n" else pmos).extend(oriented(one) for one in fingers(item))
-        self.nmos, self.pmos = nmos, pmos
-        devices = [item for item in nmos + pmos if "spacer" not in item]
+                rows[item["type"]].extend(oriented(one) for one in fingers(item))
+        self.rows = rows
+        self.has_p = bool(rows["p"])
+        devices = [item for kind in "np" for item in rows[kind] if "spacer" not in item]
 
         # nets that join two neighbouring contacts of one row take a metal-1 jumper
         gates = {device["g"] for device in devices}
         self.jumpers = set()
-        for row in (nmos, pmos):
-            columns = [net for item in row if "spacer" not in item for net in (item["s"], item["d"])]
+        for kind, other in (("n", "p"), ("p", "n")):
+            columns = [net for item in rows[kind] if "spacer" not in item for net in (item["s"], item["d"])]
             for net in set(columns):
                 spots = [index for index, one in enumerate(columns) if one == net]
-                other_row = pmos if row is nmos else nmos
                 if (len(spots) == 2 and spots[1] == spots[0] + 1 and net not in gates and net not in outside
-                        and all(net not in (one["s"], one["d"]) for one in other_row if "spacer" not in one)):
+                        and net != self.rail[kind]
+                        and all(net not in (one["s"], one["d"]) for one in rows[other] if "spacer" not in one)):
                     self.jumpers.add(net)
 
-        # channel tracks, VSS nearest the NMOS and the top rail nearest the PMOS
-        needed = []
-        for device in devices:
-            for role in ("s", "d", "g"):
-                net = device[role]
-                if net in self.jumpers or (role == "g" and device["type"] == "n" and net in self.leaving):
+        # the channel takes sources and drains and shared gates, the outer tracks the rest
+        center, outer = [], {"n": [], "p": []}
+        for kind in "np":
+            for item in rows[kind]:
+                if "spacer" in item:
+                    center.extend(net for _, net in item["stubs"])
                     continue
-                needed.append(net)
-        for item in nmos:
-            if "spacer" in item:
-                needed.extend(net for _, net in item["stubs"])
-        needed = list(dict.fromkeys(needed))
-        order = ([net for net in needed if net == "VSS"] + [net for net in needed if net not in ("VSS", top_rail)]
-                 + [net for net in needed if net == top_rail and net != "VSS"])
-        self.tracks = {net: index for index, net in enumerate(order)}
-        nets = set(needed) | {"VSS"} | ({top_rail} if pmos else set())
-        self.columns = [net for net in ["VSS"] + order + [top_rail] if net in nets and (net in outside or net in ("VSS", top_rail))]
-        self.columns = list(dict.fromkeys(net for net in self.columns if net != top_rail or pmos))
-        self.balanced = [net for net in balanced if net in self.tracks]
+                center.extend(item[role] for role in "sd" if item[role] not in self.jumpers and item[role] != self.rail[kind])
+        for kind, other in (("n", "p"), ("p", "n")):
+            for item in rows[kind]:
+                if "spacer" in item or item["g"] == self.rail[kind] or (kind == "n" and item["g"] in self.leaving):
+                    continue
+                shared = any(item["g"] == one["g"] for one in rows[other] if "spacer" not in one)
+                (center if item["g"] in center or shared else outer[kind]).append(item["g"])
+        center = list(dict.fromkeys(center))
+        self.center = {net: index for index, net in enumerate(center)}
+        self.outer = {kind: {net: index for index, net in enumerate(dict.fromkeys(outer[kind]))} for kind in "np"}
+        nets = set(center) | set(self.outer["n"]) | set(self.outer["p"]) | {"VSS"} | ({top_rail} if self.has_p else set())
+        self.columns = [net for net in ["VSS"] + center + list(self.outer["n"]) + list(self.outer["p"]) + [top_rail]
+                        if net in nets and (net in outside or net in ("VSS", top_rail))]
+        self.columns = list(dict.fromkeys(net for net in self.columns if net != top_rail or self.has_p))
+        self.balanced = [net for net in balanced if net in self.center]
 
         # vertical plan
         self.y_vss = 0.24
-        self.n_head = 0.85
-        self.n_bottom = 1.3
-        self.n_wmax = max((item["w"] for item in nmos if "spacer" not in item), default=0.42)
+        n_outer = len(self.outer["n"])
+        self.y_outer_n = [0.8 + 0.5 * index for index in range(n_outer)]
+        self.n_head = self.y_outer_n[-1] + 0.6 if n_outer else 0.85
+        self.n_bottom = self.n_head + 0.5
+        self.n_wmax = max((item["w"] for item in rows["n"] if "spacer" not in item), default=0.42)
         first = self.n_bottom + self.n_wmax + 0.45
-        self.y_track = [first + TRACK * index for index in range(len(order))]
-        self.p_bottom = (self.y_track[-1] if order else first) + 0.45
-        self.p_wmax = max((item["w"] for item in pmos), default=0.42)
-        self.p_head = self.p_bottom + self.p_wmax + 0.45
-        self.y_top = self.p_head + 0.61
-        self.height = self.y_top + 0.24 if pmos else self.n_bottom + self.n_wmax + 0.5
+        self.y_center = [first + CENTER * index for index in range(len(center))]
+        self.p_bottom = (self.y_center[-1] if center else first) + 0.45
+        self.p_wmax = max((item["w"] for item in rows["p"]), default=0.42)
+        self.p_head = self.p_bottom + self.p_wmax + 0.5
+        self.y_outer_p = [self.p_head + 0.6 + 0.5 * index for index in range(len(self.outer["p"]))]
+        self.y_top = self.y_outer_p[-1] + 0.56 if self.outer["p"] else self.p_head + 0.61
+        self.height = self.y_top + 0.24 if self.has_p else self.n_bottom + self.n_wmax + 0.5
 
-        # NMOS row in order, then each PMOS at the first place clear of the NMOS stubs
-        self.n_x, self.stubs, x = [], [], 0.3
-        tile_start = {}
-        for item in nmos:
-            self.n_x.append(x)
+        # place each device at the first spot clear of what is placed already
+        self.placed = {"n": [], "p": []}
+        self.shapes, tile_start = [], {}
+        x = 0.3
+        for item in rows["n"]:
             tile_start.setdefault(item.get("tile"), x)
             if "spacer" in item:
+                self.placed["n"].append(x)
                 for offset, net in item["stubs"]:
-                    self.stubs.append(("m3", x + offset, -1.0, self.track_y(net) + 0.165, net))
+                    self.shapes.append(("m3", x + offset - 0.165, -1.0, x + offset + 0.165, self.track_y(net) + 0.165, net))
                 x += item["spacer"]
                 continue
-            self.stubs.extend(self.device_stubs(item, x, "n"))
-            x += 0.58 + item["l"] + 0.3
+            x = self.settle(item, x, "n")
         n_end = x
-        self.p_x, x = [], 0.3
-        for device in pmos:
-            x = max(x, tile_start.get(device.get("tile"), 0.3))
-            while any(clash(mine, theirs) for mine in self.device_stubs(device, x, "p") for theirs in self.stubs):
-                x += 0.05
-            self.p_x.append(x)
-            x += 0.58 + device["l"] + 0.3
+        x = 0.3
+        for item in rows["p"]:
+            x = self.settle(item, max(x, tile_start.get(item.get("tile"), 0.3)), "p")
         self.column_x = {}
         x = max(n_end, x) + 0.1
         for net in self.columns:
@@ -309,121 +309,183 @@ class Block:
             x += COLUMN
         self.width = x + 0.1
 
-    def track_y(self, net):
-        return self.y_track[self.tracks[net]]
+    def settle(self, device, x, kind):
+        while any(clash(mine, theirs) for mine in self.plan(device, x, kind)["shapes"] for theirs in self.shapes):
+            x += 0.05
+        self.placed[kind].append(x)
+        self.shapes.extend(self.plan(device, x, kind)["shapes"])
+        return x + self.plan(device, x, kind)["width"]
 
-    def device_stubs(self, device, x, kind):
-        """Vertical stubs of one device in the channel: (layer, x, low, high, net)."""
+    def track_y(self, net):
+        return self.y_center[self.center[net]]
+
+    def plan(self, device, x, kind):
+        """Metal of one device: strips, the gate contact stack and the gate stub."""
+        rail = self.rail[kind]
+        bottom = self.n_bottom if kind == "n" else self.p_bottom
+        head = self.n_head if kind == "n" else self.p_head
+        _, _, _, (low, high) = contact_plan(bottom, device["w"])
         source, gate, drain = x + 0.145, x + 0.29 + device["l"] / 2, x + 0.435 + device["l"]
-        stubs = []
+        shapes, strips, width = [], [], 0.58 + device["l"] + 0.3
+        outward = {}
         for column, net in ((source, device["s"]), (drain, device["d"])):
+            outward[column] = net == rail
             if net in self.jumpers:
-                continue
-            if kind == "n":
-                stubs.append(("m1", column, self.n_bottom, self.track_y(net) + 0.16, net))
+                y0, y1 = low, high
+            elif net == rail:
+                y0, y1 = (self.y_vss, high) if kind == "n" else (low, self.y_top)
             else:
-                stubs.append(("m1", column, self.track_y(net) - 0.16, self.p_bottom + device["w"], net))
-        if kind == "n" and device["g"] not in self.leaving:
-            stubs.append(("m3", gate, self.n_head - 0.165, self.track_y(device["g"]) + 0.165, device["g"]))
-        if kind == "p":
-            stubs.append(("m3", gate, self.track_y(device["g"]) - 0.165, self.p_head + 0.165, device["g"]))
-        return stubs
+                track = self.track_y(net)
+                y0, y1 = (low, track + 0.16) if kind == "n" else (track - 0.16, high)
+            strips.append((column, y0, y1, net, net not in self.jumpers and net != rail))
+            shapes.append(("m1", column - 0.13, y0, column + 0.13, y1, net))
+
+        # the stack goes where no strip runs out past the gate contact
+        net = device["g"]
+        tied = net == rail
+        if tied:
+            stack = gate
+        elif outward[source] and outward[drain]:
+            stack = drain + 0.45
+            width += 0.5
+        elif outward[source]:
+            stack = drain
+        elif outward[drain]:
+            stack = source
+        else:
+            stack = gate
+        li = (min(gate, stack) - 0.165, head - 0.105, max(gate, stack) + 0.165, head + 0.105)
+        shapes.append(("li", *li, net))
+        stub = None
+        if tied:
+            end = self.y_vss if kind == "n" else self.y_top
+            shapes.append(("li", gate - 0.085, min(head, end), gate + 0.085, max(head, end), net))
+        else:
+            shapes.append(("m1", stack - 0.16, head - 0.16, stack + 0.16, head + 0.16, net))
+            if kind == "n" and net in self.leaving:
+                end = -0.3
+            elif net in self.center:
+                end = self.track_y(net)
+            else:
+                end = self.outer_y(kind, net)
+            stub = (stack, min(head, end), max(head, end))
+            shapes.append(("m3", stack - 0.165, stub[1] - 0.165, stack + 0.165, stub[2] + 0.165, net))
+        return {"shapes": shapes, "strips": strips, "stack": stack, "stub": stub, "li": li, "tied": tied,
+                "width": width, "gate": gate, "head": head, "bottom": bottom}
+
+    def outer_y(self, kind, net):
+        return (self.y_outer_n if kind == "n" else self.y_outer_p)[self.outer[kind][net]]
 
     def spacer_x(self):
-        return [x for item, x in zip(self.nmos, self.n_x) if "spacer" in item]
+        return [x for item, x in zip(self.rows["n"], self.placed["n"]) if "spacer" in item]
 
     def leaving_gates(self):
-        """Local x and net of every gate that leaves through the NMOS edge."""
+        """Local x and net of every gate stub that leaves through the NMOS edge."""
         found = []
-        for device, x in zip(self.nmos, self.n_x):
-            if "spacer" not in device and device["g"] in self.leaving:
-                found.append((x + 0.29 + device["l"] / 2, device["g"]))
+        for item, x in zip(self.rows["n"], self.placed["n"]):
+            if "spacer" not in item and item["g"] in self.leaving:
+                found.append((self.plan(item, x, "n")["stack"], item["g"]))
         return found
 
+    def first_x(self):
+        return self.placed["n"][0]
+
     def point_y(self, net):
-        """Where a column meets the block's own track and rails."""
-        points = [self.track_y(net)] if net in self.tracks else []
+        """Where a column meets the block's own tracks and rails."""
+        points = [self.track_y(net)] if net in self.center else []
+        for kind in "np":
+            if net in self.outer[kind]:
+                points.append(self.outer_y(kind, net))
         if net == "VSS":
             points.append(self.y_vss)
-        if net == self.top_rail and self.pmos:
+        if net == self.top_rail and self.has_p:
             points.append(self.y_top)
         return points
 
     def draw(self, canvas):
         spans = {}
 
-        def reach(net, x):
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
+        def reach(key, x):
+            low, high = spans.get(key, (x, x))
+            spans[key] = (min(low, x), max(high, x))
 
-        def contacts(device, x, kind):
-            bottom = self.n_bottom if kind == "n" else self.p_bottom
-            head = self.n_head if kind == "n" else self.p_head
-            source, gate, drain, strip = draw_mos(canvas, x, bottom, device["w"], device["l"], head, kind == "p")
-            for column, net in ((source, device["s"]), (drain, device["d"])):
-                if net in self.jumpers:
-                    canvas.rect("m1", column - 0.13, strip[0], column + 0.13, strip[1])
-                    continue
-                track = self.track_y(net)
-                if kind == "n":
-                    canvas.rect("m1", column - 0.13, strip[0], column + 0.13, track)
-                else:
-                    canvas.rect("m1", column - 0.13, track, column + 0.13, strip[1])
-                canvas.via1(column, track)
-                reach(net, column)
-            if kind == "n" and device["g"] in self.leaving:
-                canvas.rect("m3", gate - 0.165, -0.3, gate + 0.165, head)
-            else:
-                track = self.track_y(device["g"])
-                canvas.rect("m3", gate - 0.165, track, gate + 0.165, head)
-                canvas.via2(gate, track)
-                reach(device["g"], gate)
-            return source, drain, strip
-
-        # rows with their jumpers
-        for row, places, kind in ((self.nmos, self.n_x, "n"), (self.pmos, self.p_x, "p")):
+        for kind in "np":
             ends = {}
-            for item, x in zip(row, places):
+            for item, x in zip(self.rows[kind], self.placed[kind]):
                 if "spacer" in item:
                     for offset, net in item["stubs"]:
                         canvas.rect("m3", x + offset - 0.165, -0.3, x + offset + 0.165, self.track_y(net))
                         canvas.via2(x + offset, self.track_y(net))
-                        reach(net, x + offset)
+                        reach(("c", net), x + offset)
                     continue
-                source, drain, strip = contacts(item, x, kind)
-                for column, net in ((source, item["s"]), (drain, item["d"])):
+                plan = self.plan(item, x, kind)
+                draw_mos(canvas, x, plan["bottom"], item["w"], item["l"], plan["head"])
+                for column, y0, y1, net, to_track in plan["strips"]:
+                    canvas.rect("m1", column - 0.13, y0, column + 0.13, y1)
+                    if to_track:
+                        canvas.via1(column, self.track_y(net))
+                        reach(("c", net), column)
                     if net in self.jumpers:
-                        ends.setdefault(net, []).append((column, strip))
-            for net, ((left, strip), (right, other)) in ends.items():
-                middle = min(strip[0] + strip[1], other[0] + other[1]) / 2
+                        ends.setdefault(net, []).append((column, y0, y1))
+                canvas.rect("li", *plan["li"])
+                head = plan["head"]
+                if plan["tied"]:
+                    end = self.y_vss if kind == "n" else self.y_top
+                    canvas.rect("li", plan["gate"] - 0.085, head, plan["gate"] + 0.085, end)
+                    continue
+                stack, net = plan["stack"], item["g"]
+                canvas.box("mcon", stack, head, 0.085, 0.085)
+                canvas.box("m1", stack, head, 0.16, 0.16)
+                canvas.box("via1", stack, head, 0.075, 0.075)
+                canvas.box("m2", stack, head, 0.185, 0.185)
+                canvas.box("via2", stack, head, 0.1, 0.1)
+                canvas.box("m3", stack, head, 0.165, 0.165)
+                _, low, high = plan["stub"]
+                canvas.rect("m3", stack - 0.165, low, stack + 0.165, high)
+                if kind == "n" and net in self.leaving:
+                    continue
+                if net in self.center:
+                    canvas.via2(stack, self.track_y(net))
+                    reach(("c", net), stack)
+                else:
+                    canvas.via2(stack, self.outer_y(kind, net))
+                    reach((kind, net), stack)
+            for net, ((left, y0, y1), (right, v0, v1)) in ends.items():
+                middle = (max(y0, v0) + min(y1, v1)) / 2
                 canvas.rect("m1", left, middle - 0.13, right, middle + 0.13)
-        devices_n = [x for item, x in zip(self.nmos, self.n_x) if "spacer" not in item]
+
+        devices_n = [x for item, x in zip(self.rows["n"], self.placed["n"]) if "spacer" not in item]
         if devices_n:
             canvas.rect("nsdm", devices_n[0] - 0.13, self.n_bottom - 0.13, self.width - 0.2, self.n_bottom + self.n_wmax + 0.13)
             canvas.rect("npc", devices_n[0] - 0.1, self.n_head - 0.2, self.width - 0.2, self.n_head + 0.2)
-        if self.pmos:
-            canvas.rect("psdm", self.p_x[0] - 0.13, self.p_bottom - 0.13, self.width - 0.2, self.p_bottom + self.p_wmax + 0.13)
-            canvas.rect("npc", self.p_x[0] - 0.1, self.p_head - 0.2, self.width - 0.2, self.p_head + 0.2)
+        if self.has_p:
+            canvas.rect("psdm", self.placed["p"][0] - 0.13, self.p_bottom - 0.13, self.width - 0.2, self.p_bottom + self.p_wmax + 0.13)
+            canvas.rect("npc", self.placed["p"][0] - 0.1, self.p_head - 0.2, self.width - 0.2, self.p_head + 0.2)
 
         # columns on the tracks and rails
         for net, x in self.column_x.items():
-            if net in self.tracks:
-                reach(net, x)
+            if net in self.center:
+                reach(("c", net), x)
                 canvas.via2(x, self.track_y(net))
+            for kind in "np":
+                if net in self.outer[kind]:
+                    reach((kind, net), x)
+                    canvas.via2(x, self.outer_y(kind, net))
             if net == "VSS":
                 canvas.rail_stack(x, self.y_vss)
-            if net == self.top_rail and self.pmos:
+            if net == self.top_rail and self.has_p:
                 canvas.rail_stack(x, self.y_top)
 
         # ring nodes all of one length
         if self.balanced:
-            longest = max(spans[net][1] - spans[net][0] for net in self.balanced)
+            longest = max(spans[("c", net)][1] - spans[("c", net)][0] for net in self.balanced)
             for net in self.balanced:
-                spans[net] = (spans[net][0], spans[net][0] + longest)
+                low = spans[("c", net)][0]
+                spans[("c", net)] = (low, low + longest)
 
         # tracks
-        for net, (low, high) in spans.items():
-            y = self.track_y(net)
+        for (kind, net), (low, high) in spans.items():
+            y = self.track_y(net) if kind == "c" else self.outer_y(kind, net)
             canvas.rect("m2", low - 0.2, y - 0.07, high + 0.2, y + 0.07)
             if net in NODES:
                 canvas.label("m2", low, y, net)
@@ -433,7 +495,7 @@ class Block:
         canvas.rect("tap", 0.15, 0.09, self.width - 0.15, 0.39)
         canvas.rect("psdm", 0.025, -0.035, self.width - 0.025, 0.515)
         self.tap_contacts(canvas, self.y_vss)
-        if self.pmos:
+        if self.has_p:
             y = self.y_top
             canvas.rect("m1", 0, y - 0.24, self.width, y + 0.24)
             canvas.rect("tap", 0.15, y - 0.15, self.width - 0.15, y + 0.15)
@@ -508,7 +570,7 @@ def build():
     for tile, stage in enumerate(RING_ORDER):
         compare = compares[stage]
         gates = compare.leaving_gates()
-        first = compare.n_x[0]
+        first = compare.first_x()
         spacer = {"spacer": gates[-1][0] - first + 0.365 + 0.3, "tile": tile,
                   "stubs": [(x - first, net) for x, net in gates]}
 
@@ -536,7 +598,7 @@ def build():
         place[name] = (x, 0.0, False)
     spacers = ring.spacer_x()
     for tile, stage in enumerate(RING_ORDER):
-        place[f"compare{stage}"] = (spacers[2 * tile] - compares[stage].n_x[0], -UNDER, True)
+        place[f"compare{stage}"] = (spacers[2 * tile] - compares[stage].first_x(), -UNDER, True)
     x = min(place[f"compare{stage}"][0] for stage in range(4))
     for name in ("toggle", "shifter"):
         x -= others[name].width + BLOCK_GAP
