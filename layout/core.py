@@ -15,6 +15,8 @@ GDS = ROOT / "build" / "layout" / "core.gds"
 PICTURE = ROOT / "doc" / "core_layout.png"
 PORTS = "S R RB LATCH PH0 PH1 PH2 PH3 CK0 Q0 QB0 VDDRO VDD VSS".split()
 NODES = ["T0", "TB0", "T1", "TB1", "T2", "TB2", "T3", "TB3"]
+# ring node tracks keep each node away from its complement
+NODES_ORDER = ["T0", "T1", "T2", "T3", "TB0", "TB1", "TB2", "TB3"]
 
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -28,6 +30,8 @@ FINGER_MAX = 3.5
 # Pitches of the metal-2 tracks (buses and block channels) and the metal-3 columns
 TRACK = 0.6
 CENTER = 0.5
+# The ring's node tracks are spaced wider, because their coupling is most of the node load
+RING_PITCH = 0.5
 COLUMN = 0.7
 # Space between neighbouring blocks, so that their wells stay 1.27 um apart
 BLOCK_GAP = 1.8
@@ -219,7 +223,7 @@ class Block:
     Local y = 0 is the bottom of the VSS rail. The NMOS row may hold spacers, gaps where gates of
     another block come up into the channel on metal 3."""
 
-    def __init__(self, name, items, top_rail, outside, leaving=(), balanced=()):
+    def __init__(self, name, items, top_rail, outside, leaving=(), balanced=(), pitch=CENTER):
         self.name = name
         self.top_rail = top_rail
         self.rail = {"n": "VSS", "p": top_rail}
@@ -261,6 +265,7 @@ class Block:
                 shared = any(item["g"] == one["g"] for one in rows[other] if "spacer" not in one)
                 (center if item["g"] in center or shared else outer[kind]).append(item["g"])
         center = list(dict.fromkeys(center))
+        center.sort(key=lambda net: NODES_ORDER.index(net) if net in NODES_ORDER else -1)
         self.center = {net: index for index, net in enumerate(center)}
         self.outer = {kind: {net: index for index, net in enumerate(dict.fromkeys(outer[kind]))} for kind in "np"}
         nets = set(center) | set(self.outer["n"]) | set(self.outer["p"]) | {"VSS"} | ({top_rail} if self.has_p else set())
@@ -277,7 +282,7 @@ class Block:
         self.n_bottom = self.n_head + 0.5
         self.n_wmax = max((item["w"] for item in rows["n"] if "spacer" not in item), default=0.42)
         first = self.n_bottom + self.n_wmax + 0.45
-        self.y_center = [first + CENTER * index for index in range(len(center))]
+        self.y_center = [first + pitch * index for index in range(len(center))]
         self.p_bottom = (self.y_center[-1] if center else first) + 0.45
         self.p_wmax = max((item["w"] for item in rows["p"]), default=0.42)
         self.p_head = self.p_bottom + self.p_wmax + 0.5
@@ -326,10 +331,8 @@ class Block:
         head = self.n_head if kind == "n" else self.p_head
         _, _, _, (low, high) = contact_plan(bottom, device["w"])
         source, gate, drain = x + 0.145, x + 0.29 + device["l"] / 2, x + 0.435 + device["l"]
-        shapes, strips, width = [], [], 0.58 + device["l"] + 0.3
-        outward = {}
+        shapes, strips, width = [], [], 0.58 + device["l"] + 0.51
         for column, net in ((source, device["s"]), (drain, device["d"])):
-            outward[column] = net == rail
             if net in self.jumpers:
                 y0, y1 = low, high
             elif net == rail:
@@ -340,20 +343,11 @@ class Block:
             strips.append((column, y0, y1, net, net not in self.jumpers and net != rail))
             shapes.append(("m1", column - 0.13, y0, column + 0.13, y1, net))
 
-        # the stack goes where no strip runs out past the gate contact
+        # The contact stack and its metal-3 stub sit in the gap right of the drain, because a stub
+        # over the device would load the gate with the source and drain strips under it.
         net = device["g"]
         tied = net == rail
-        if tied:
-            stack = gate
-        elif outward[source] and outward[drain]:
-            stack = drain + 0.45
-            width += 0.5
-        elif outward[source]:
-            stack = drain
-        elif outward[drain]:
-            stack = source
-        else:
-            stack = gate
+        stack = gate if tied else drain + 0.4
         li = (min(gate, stack) - 0.165, head - 0.105, max(gate, stack) + 0.165, head + 0.105)
         shapes.append(("li", *li, net))
         stub = None
@@ -376,8 +370,26 @@ class Block:
     def outer_y(self, kind, net):
         return (self.y_outer_n if kind == "n" else self.y_outer_p)[self.outer[kind][net]]
 
-    def spacer_x(self):
-        return [x for item, x in zip(self.rows["n"], self.placed["n"]) if "spacer" in item]
+    def sense_x(self, tile):
+        return next(x for item, x in zip(self.rows["n"], self.placed["n"]) if item.get("sense") and item["tile"] == tile)
+
+    def center_spans(self):
+        """Extent of every channel track, from the contacts and stubs that land on it."""
+        spans = {}
+        for kind in "np":
+            for item, x in zip(self.rows[kind], self.placed[kind]):
+                found = []
+                if "spacer" in item:
+                    found = [(x + offset, net) for offset, net in item["stubs"]]
+                else:
+                    plan = self.plan(item, x, kind)
+                    found = [(column, net) for column, _, _, net, to_track in plan["strips"] if to_track]
+                    if plan["stub"] and item["g"] in self.center and not (kind == "n" and item["g"] in self.leaving):
+                        found.append((plan["stack"], item["g"]))
+                for column, net in found:
+                    low, high = spans.get(net, (column, column))
+                    spans[net] = (min(low, column), max(high, column))
+        return spans
 
     def leaving_gates(self):
         """Local x and net of every gate stub that leaves through the NMOS edge."""
@@ -515,12 +527,8 @@ class Block:
 # Floorplan
 
 RING_ORDER = [0, 1, 3, 2]
-RING_HALF_N = ["XN2", "XN1", "XK1", "XR2"]
-RING_HALF_P = ["XP2", "XP1", "XK2", "XR1"]
-QB_HALF = {"XN2": "XN4", "XN1": "XN3", "XK1": "XK3", "XR2": "XR3",
-           "XP2": "XP4", "XP1": "XP3", "XK2": "XK4", "XR1": "XR4"}
-# the QB half repeats the Q half, so its series pairs are drawn drain first
-FLIPPED = {"XN4", "XN3", "XP4", "XP3"}
+RING_N = ["XN2", "XN1", "XN4", "XN3", "XK1", "XR2", "XK3", "XR3"]
+RING_P = ["XP2", "XP1", "XP4", "XP3", "XK2", "XR1", "XK4", "XR4"]
 # gap between the ring and the comparators under it
 UNDER = 0.6
 
@@ -565,25 +573,36 @@ def build():
         compares[stage] = Block(f"compare{stage}", items, rails[f"compare{stage}"], outside, leaving=NODES)
     pitch = max(block.width for block in compares.values()) + BLOCK_GAP
 
-    # ring stages in folded order, a gap in each for its comparator's inputs
-    items_n, items_p = [], []
-    for tile, stage in enumerate(RING_ORDER):
-        compare = compares[stage]
-        gates = compare.leaving_gates()
-        first = compare.first_x()
-        spacer = {"spacer": gates[-1][0] - first + 0.365 + 0.3, "tile": tile,
-                  "stubs": [(x - first, net) for x, net in gates]}
+    # ring stages in folded order, each over the comparator of the node it drives
+    def ring_block(mirrored):
+        items_n, items_p = [], []
+        for tile, stage in enumerate(RING_ORDER):
+            compare = compares[(stage + 1) % 4]
+            gates = compare.leaving_gates()
+            first = compare.first_x()
+            spacer = {"spacer": gates[-1][0] - first + 0.26, "tile": tile, "sense": True,
+                      "stubs": [(x - first, net) for x, net in gates]}
+            tile_n = [dict(named[f"xring_XSTAGE{stage}_{short}"], tile=tile, flip=mirrored[tile]) for short in RING_N]
+            tile_p = [dict(named[f"xring_XSTAGE{stage}_{short}"], tile=tile, flip=mirrored[tile]) for short in RING_P]
+            tile_n.append(spacer)
+            if mirrored[tile]:
+                tile_n.reverse()
+                tile_p.reverse()
+            used = sum(item["spacer"] if "spacer" in item else 0.58 + item["l"] + 0.51 for item in tile_n)
+            items_n += tile_n + [{"spacer": max(pitch - used, 0.0), "tile": tile, "stubs": []}]
+            items_p += tile_p
+        return Block("ring", items_n + items_p, "VDDRO", outside, balanced=NODES, pitch=RING_PITCH)
 
-        def stage_device(short):
-            return dict(named[f"xring_XSTAGE{stage}_{short}"], tile=tile, flip=short in FLIPPED)
-
-        half = [stage_device(short) for short in RING_HALF_N]
-        other = [stage_device(QB_HALF[short]) for short in RING_HALF_N]
-        tile_n = half + [spacer] + other
-        used = sum(item["spacer"] if "spacer" in item else 0.58 + item["l"] + 0.3 for item in tile_n)
-        items_n += tile_n + [{"spacer": max(pitch - used, 0.0), "tile": tile, "stubs": []}]
-        items_p += [stage_device(short) for short in RING_HALF_P] + [stage_device(QB_HALF[short]) for short in RING_HALF_P]
-    ring = Block("ring", items_n + items_p, "VDDRO", outside, balanced=NODES)
+    # mirror the stages so that the longest node is as short as it gets
+    choices = []
+    for code in range(16):
+        mirrored = [bool(code >> tile & 1) for tile in range(4)]
+        spans = ring_block(mirrored).center_spans()
+        lengths = sorted((spans[net][1] - spans[net][0] for net in NODES), reverse=True)
+        choices.append((lengths, code))
+    lengths, code = min(choices)
+    ring = ring_block([bool(code >> tile & 1) for tile in range(4)])
+    print(f"ring stages mirrored {code:04b}, longest node {lengths[0]:.2f} um")
 
     others = {name: Block(name, groups[name], rails[name], outside) for name in ("split", "enable", "shifter", "toggle")}
     library = gdstk.Library(unit=1e-6, precision=5e-9)
@@ -596,13 +615,13 @@ def build():
     for name in ("enable", "split"):
         x -= others[name].width + BLOCK_GAP
         place[name] = (x, 0.0, False)
-    spacers = ring.spacer_x()
     for tile, stage in enumerate(RING_ORDER):
-        place[f"compare{stage}"] = (spacers[2 * tile] - compares[stage].first_x(), -UNDER, True)
-    x = min(place[f"compare{stage}"][0] for stage in range(4))
-    for name in ("toggle", "shifter"):
-        x -= others[name].width + BLOCK_GAP
+        node = (stage + 1) % 4
+        place[f"compare{node}"] = (ring.sense_x(tile) - compares[node].first_x(), -UNDER, True)
+    x = max(place[f"compare{stage}"][0] + compares[stage].width for stage in range(4)) + BLOCK_GAP
+    for name in ("shifter", "toggle"):
         place[name] = (x, -UNDER, True)
+        x += others[name].width + BLOCK_GAP
     blocks = dict(others, ring=ring, **{f"compare{stage}": compares[stage] for stage in range(4)})
 
     def world_y(name, y):
