@@ -126,9 +126,10 @@ class Canvas:
         self.dx = 0.0
         self.dy = 0.0
         self.mirror = False
+        self.flip = False
 
     def world(self, x, y):
-        return snap(x + self.dx), snap(self.dy - y if self.mirror else self.dy + y)
+        return snap(self.dx - x if self.flip else self.dx + x), snap(self.dy - y if self.mirror else self.dy + y)
 
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle(self.world(x0, y0), self.world(x1, y1),
@@ -524,11 +525,224 @@ class Block:
         canvas.rect("li", 0.15, y - 0.105, self.width - 0.15, y + 0.105)
 
 
+# Ring
+
+# Each stage is a row of columns, one NMOS under one PMOS, with the node lines in the gap between
+# the rows and the shared gates contacted in the middle of that gap.
+RING_COLUMNS = [("XN2", "XP2"), ("XN1", "XP1"), ("XK1", "XK2"), ("XR2", "XR1"),
+                ("XN4", "XP4"), ("XN3", "XP3"), ("XK3", "XK4"), ("XR3", "XR4")]
+RING_DRAIN_LEFT = {"XK1", "XK2", "XR2", "XR1", "XK3", "XK4", "XR3", "XR4"}
+RING_COLUMN = 1.3
+
+
+class Ring:
+    """The four stages in folded order over their comparators, with the node lines between the
+    device rows. Local y = 0 is the bottom of the VSS rail."""
+
+    def __init__(self, stages, order, mirrored, spacers, pitch):
+        self.stages = stages
+        self.order = order
+        self.mirrored = mirrored
+        self.spacers = spacers
+        self.pitch = pitch
+        first = stages[order[0]]
+        self.outer = {"n": [], "p": []}
+        for short_n, short_p in RING_COLUMNS:
+            if first[short_n]["g"] != first[short_p]["g"]:
+                if first[short_n]["g"] != "VSS":
+                    self.outer["n"].append(first[short_n]["g"])
+                if first[short_p]["g"] != "VDDRO":
+                    self.outer["p"].append(first[short_p]["g"])
+        self.y_vss = 0.24
+        self.y_outer = {net: 0.8 + 0.5 * index for index, net in enumerate(self.outer["n"])}
+        self.n_head = 0.8 + 0.5 * len(self.outer["n"]) + 0.1
+        self.n_bottom = self.n_head + 0.5
+        self.n_top = self.n_bottom + max(first[short]["w"] for short, _ in RING_COLUMNS)
+        self.y_line = {net: self.n_top + 0.5 + CENTER * index for index, net in enumerate(NODES_ORDER)}
+        self.p_bottom = self.n_top + 0.5 + CENTER * (len(NODES_ORDER) - 1) + 0.5
+        self.y_contact = (self.n_top + self.p_bottom) / 2
+        self.p_top = self.p_bottom + max(first[short]["w"] for _, short in RING_COLUMNS)
+        self.p_head = self.p_top + 0.5
+        self.y_outer.update({net: self.p_head + 0.6 + 0.5 * index for index, net in enumerate(self.outer["p"])})
+        self.y_top = self.p_head + 0.6 + 0.5 * (len(self.outer["p"]) - 1) + 0.56
+        self.height = self.y_top + 0.24
+        self.tile_width = 0.3 + RING_COLUMN * len(RING_COLUMNS) + max(width for width, _ in spacers.values()) + 0.3
+        self.columns = list(self.outer["n"]) + list(self.outer["p"]) + ["VSS", "VDDRO"]
+        x = pitch * len(order) + 0.3
+        self.column_x = {}
+        for net in self.columns:
+            self.column_x[net] = x
+            x += COLUMN
+        self.width = x + 0.1
+
+    def tile_x(self, tile, x):
+        """Ring x of a tile's local x."""
+        return tile * self.pitch + (self.tile_width - x if self.mirrored[tile] else x)
+
+    def sense_x(self, tile):
+        """Ring x where the first comparator stub of a tile rises."""
+        start = 0.3 + RING_COLUMN * len(RING_COLUMNS)
+        width, stubs = self.spacers[self.order[tile]]
+        return self.tile_x(tile, start + stubs[0][0])
+
+    def point_y(self, net):
+        if net in self.y_outer:
+            return [self.y_outer[net]]
+        return [self.y_vss] if net == "VSS" else [self.y_top]
+
+    def column_plan(self, stage, index):
+        """Nets and x of one column's contacts, strap, stacks and gates."""
+        short_n, short_p = RING_COLUMNS[index]
+        device_n, device_p = self.stages[stage][short_n], self.stages[stage][short_p]
+        x = 0.3 + RING_COLUMN * index
+        plan = {"x": x, "n": device_n, "p": device_p}
+        for kind, device in (("n", device_n), ("p", device_p)):
+            left, right = (device["d"], device["s"]) if short_n in RING_DRAIN_LEFT else (device["s"], device["d"])
+            plan[kind + "_nets"] = (left, right)
+            plan[kind + "_cols"] = (x + 0.145, x + 0.435 + device["l"])
+            plan[kind + "_gate"] = x + 0.29 + device["l"] / 2
+        plan["stack"] = x + 0.435 + max(device_n["l"], device_p["l"]) + 0.41
+        plan["shared"] = device_n["g"] == device_p["g"]
+        return plan
+
+    def node_points(self):
+        """Ring x of every contact on each node line."""
+        points = {}
+        for tile, stage in enumerate(self.order):
+            for index in range(len(RING_COLUMNS)):
+                plan = self.column_plan(stage, index)
+                for side in (0, 1):
+                    net = plan["n_nets"][side]
+                    if net in NODES and plan["p_nets"][side] == net:
+                        points.setdefault(net, []).append(self.tile_x(tile, plan["n_cols"][side]))
+                if plan["shared"]:
+                    points.setdefault(plan["n"]["g"], []).append(self.tile_x(tile, plan["stack"]))
+            start = 0.3 + RING_COLUMN * len(RING_COLUMNS)
+            for offset, net in self.spacers[stage][1]:
+                points.setdefault(net, []).append(self.tile_x(tile, start + offset))
+        return points
+
+    def draw(self, canvas):
+        base_dx, base_flip = canvas.dx, canvas.flip
+        outer_reach = {net: [self.column_x[net]] for net in self.y_outer}
+        for tile, stage in enumerate(self.order):
+            canvas.flip = self.mirrored[tile]
+            canvas.dx = base_dx + tile * self.pitch + (self.tile_width if canvas.flip else 0.0)
+            for index in range(len(RING_COLUMNS)):
+                plan = self.column_plan(stage, index)
+                self.draw_column(canvas, plan)
+                for kind in "np":
+                    net = plan[kind]["g"]
+                    if not plan["shared"] and net in self.y_outer:
+                        outer_reach[net].append(self.tile_x(tile, plan["stack"]))
+            start = 0.3 + RING_COLUMN * len(RING_COLUMNS)
+            for offset, net in self.spacers[stage][1]:
+                canvas.rect("m3", start + offset - 0.165, -0.3, start + offset + 0.165, self.y_line[net])
+                canvas.via2(start + offset, self.y_line[net])
+        canvas.dx, canvas.flip = base_dx, base_flip
+
+        # node lines, all of one length
+        points = self.node_points()
+        longest = max(max(xs) - min(xs) for xs in points.values())
+        for net in NODES:
+            low = min(points[net])
+            canvas.rect("m2", low - 0.2, self.y_line[net] - 0.07, low + longest + 0.2, self.y_line[net] + 0.07)
+            canvas.label("m2", low, self.y_line[net], net)
+
+        # enable and reset lines with their columns
+        for net, xs in outer_reach.items():
+            canvas.rect("m2", min(xs) - 0.2, self.y_outer[net] - 0.07, max(xs) + 0.2, self.y_outer[net] + 0.07)
+            canvas.via2(self.column_x[net], self.y_outer[net])
+        canvas.rail_stack(self.column_x["VSS"], self.y_vss)
+        canvas.rail_stack(self.column_x["VDDRO"], self.y_top)
+
+        # rails, taps, implants and well along the whole ring
+        width = self.width
+        canvas.rect("m1", 0, 0, width, 0.48)
+        canvas.rect("tap", 0.15, 0.09, width - 0.15, 0.39)
+        canvas.rect("psdm", 0.025, -0.035, width - 0.025, 0.515)
+        Block.tap_contacts(self, canvas, self.y_vss)
+        y = self.y_top
+        canvas.rect("m1", 0, y - 0.24, width, y + 0.24)
+        canvas.rect("tap", 0.15, y - 0.15, width - 0.15, y + 0.15)
+        canvas.rect("nsdm", 0.025, y - 0.275, width - 0.025, y + 0.275)
+        Block.tap_contacts(self, canvas, y)
+        canvas.rect("nwell", -0.2, self.p_bottom - 0.3, width + 0.2, y + 0.45)
+        end = self.pitch * len(self.order)
+        canvas.rect("nsdm", 0.1, self.n_bottom - 0.13, end, self.n_top + 0.13)
+        canvas.rect("psdm", 0.1, self.p_bottom - 0.13, end, self.p_top + 0.13)
+        for y in (self.n_head, self.y_contact, self.p_head):
+            canvas.rect("npc", 0.1, y - 0.2, end, y + 0.2)
+
+    def draw_column(self, canvas, plan):
+        x = plan["x"]
+        for kind in "np":
+            device = plan[kind]
+            bottom = self.n_bottom if kind == "n" else self.p_bottom
+            canvas.rect("diff", x, bottom, x + 0.58 + device["l"], bottom + device["w"])
+            licons, li, mcons, strip = contact_plan(bottom, device["w"])
+            for side, (column, net) in enumerate(zip(plan[kind + "_cols"], plan[kind + "_nets"])):
+                for y in licons:
+                    canvas.box("licon", column, y, 0.085, 0.085)
+                canvas.rect("li", column - 0.085, li[0], column + 0.085, li[1])
+                for y in mcons:
+                    canvas.box("mcon", column, y, 0.085, 0.085)
+                if net == ("VSS" if kind == "n" else "VDDRO"):
+                    end = self.y_vss if kind == "n" else self.y_top
+                    canvas.rect("m1", column - 0.13, min(strip[0], end), column + 0.13, max(strip[1], end))
+                elif net in NODES:
+                    if kind == "n":
+                        other = contact_plan(self.p_bottom, plan["p"]["w"])[3]
+                        canvas.rect("m1", column - 0.13, strip[0], column + 0.13, other[1])
+                        canvas.via1(column, self.y_line[net])
+                else:
+                    canvas.rect("m1", column - 0.13, strip[0], column + 0.13, strip[1])
+            # series pairs join their inner node with a jumper at diffusion height
+            right_net = plan[kind + "_nets"][1]
+            if right_net not in NODES and right_net not in ("VSS", "VDDRO"):
+                y = bottom + min(0.75, device["w"] / 2) if kind == "n" else bottom + 1.5
+                canvas.rect("m1", plan[kind + "_cols"][1], y - 0.13, x + RING_COLUMN + 0.145, y + 0.13)
+
+        stack = plan["stack"]
+        if plan["shared"]:
+            net = plan["n"]["g"]
+            gate_n, gate_p = plan["n_gate"], plan["p_gate"]
+            y = self.y_contact
+            canvas.rect("poly", gate_n - plan["n"]["l"] / 2, self.n_bottom - 0.13, gate_n + plan["n"]["l"] / 2, y)
+            canvas.rect("poly", gate_p - plan["p"]["l"] / 2, y, gate_p + plan["p"]["l"] / 2, self.p_bottom + plan["p"]["w"] + 0.13)
+            canvas.rect("poly", gate_n - 0.15, y - 0.165, gate_n + 0.15, y + 0.165)
+            self.contact(canvas, gate_n, stack, y, self.y_line[net])
+            return
+        for kind, head in (("n", self.n_head), ("p", self.p_head)):
+            device = plan[kind]
+            gate = plan[kind + "_gate"]
+            bottom = self.n_bottom if kind == "n" else self.p_bottom
+            if kind == "n":
+                canvas.rect("poly", gate - device["l"] / 2, head, gate + device["l"] / 2, bottom + device["w"] + 0.13)
+            else:
+                canvas.rect("poly", gate - device["l"] / 2, bottom - 0.13, gate + device["l"] / 2, head)
+            canvas.rect("poly", gate - 0.135, head - 0.165, gate + 0.135, head + 0.165)
+            if device["g"] == ("VSS" if kind == "n" else "VDDRO"):
+                canvas.box("licon", gate, head, 0.085, 0.085)
+                canvas.box("li", gate, head, 0.165, 0.105)
+                end = self.y_vss if kind == "n" else self.y_top
+                canvas.rect("li", gate - 0.085, min(head, end), gate + 0.085, max(head, end))
+            else:
+                self.contact(canvas, gate, stack, head, self.y_outer[device["g"]])
+
+    @staticmethod
+    def contact(canvas, gate, stack, y, line):
+        """Poly contact at the gate, li over to the stack and metal 1 along it to a line."""
+        canvas.box("licon", gate, y, 0.085, 0.085)
+        canvas.rect("li", gate - 0.165, y - 0.105, stack + 0.165, y + 0.105)
+        canvas.box("mcon", stack, y, 0.085, 0.085)
+        canvas.rect("m1", stack - 0.13, min(y, line) - 0.16, stack + 0.13, max(y, line) + 0.16)
+        canvas.via1(stack, line)
+
+
 # Floorplan
 
 RING_ORDER = [0, 1, 3, 2]
-RING_N = ["XN2", "XN1", "XN4", "XN3", "XK1", "XR2", "XK3", "XR3"]
-RING_P = ["XP2", "XP1", "XP4", "XP3", "XK2", "XR1", "XK4", "XR4"]
 # gap between the ring and the comparators under it
 UNDER = 0.6
 
@@ -574,34 +788,23 @@ def build():
     pitch = max(block.width for block in compares.values()) + BLOCK_GAP
 
     # ring stages in folded order, each over the comparator of the node it drives
-    def ring_block(mirrored):
-        items_n, items_p = [], []
-        for tile, stage in enumerate(RING_ORDER):
-            compare = compares[(stage + 1) % 4]
-            gates = compare.leaving_gates()
-            first = compare.first_x()
-            spacer = {"spacer": gates[-1][0] - first + 0.26, "tile": tile, "sense": True,
-                      "stubs": [(x - first, net) for x, net in gates]}
-            tile_n = [dict(named[f"xring_XSTAGE{stage}_{short}"], tile=tile, flip=mirrored[tile]) for short in RING_N]
-            tile_p = [dict(named[f"xring_XSTAGE{stage}_{short}"], tile=tile, flip=mirrored[tile]) for short in RING_P]
-            tile_n.append(spacer)
-            if mirrored[tile]:
-                tile_n.reverse()
-                tile_p.reverse()
-            used = sum(item["spacer"] if "spacer" in item else 0.58 + item["l"] + 0.51 for item in tile_n)
-            items_n += tile_n + [{"spacer": max(pitch - used, 0.0), "tile": tile, "stubs": []}]
-            items_p += tile_p
-        return Block("ring", items_n + items_p, "VDDRO", outside, balanced=NODES, pitch=RING_PITCH)
+    stages = {stage: {short: named[f"xring_XSTAGE{stage}_{short}"] for pair in RING_COLUMNS for short in pair}
+              for stage in range(4)}
+    spacers = {}
+    for stage in range(4):
+        compare = compares[(stage + 1) % 4]
+        gates = compare.leaving_gates()
+        first = compare.first_x()
+        spacers[stage] = (gates[-1][0] - first + 0.5, [(x - first, net) for x, net in gates])
 
     # mirror the stages so that the longest node is as short as it gets
     choices = []
     for code in range(16):
         mirrored = [bool(code >> tile & 1) for tile in range(4)]
-        spans = ring_block(mirrored).center_spans()
-        lengths = sorted((spans[net][1] - spans[net][0] for net in NODES), reverse=True)
-        choices.append((lengths, code))
+        points = Ring(stages, RING_ORDER, mirrored, spacers, pitch).node_points()
+        choices.append((sorted((max(xs) - min(xs) for xs in points.values()), reverse=True), code))
     lengths, code = min(choices)
-    ring = ring_block([bool(code >> tile & 1) for tile in range(4)])
+    ring = Ring(stages, RING_ORDER, [bool(code >> tile & 1) for tile in range(4)], spacers, pitch)
     print(f"ring stages mirrored {code:04b}, longest node {lengths[0]:.2f} um")
 
     others = {name: Block(name, groups[name], rails[name], outside) for name in ("split", "enable", "shifter", "toggle")}
@@ -610,28 +813,43 @@ def build():
     canvas = Canvas(top)
 
     # place the rows: split, enable and the ring over the comparators, shifter and toggle
-    place = {"ring": (0.0, 0.0, False)}
+    # (x, y, mirrored in y, mirrored in x)
+    place = {"ring": (0.0, 0.0, False, False)}
     x = 0.0
     for name in ("enable", "split"):
         x -= others[name].width + BLOCK_GAP
-        place[name] = (x, 0.0, False)
+        place[name] = (x, 0.0, False, False)
+    start = 0.3 + RING_COLUMN * len(RING_COLUMNS)
     for tile, stage in enumerate(RING_ORDER):
         node = (stage + 1) % 4
-        place[f"compare{node}"] = (ring.sense_x(tile) - compares[node].first_x(), -UNDER, True)
-    x = max(place[f"compare{stage}"][0] + compares[stage].width for stage in range(4)) + BLOCK_GAP
+        first = compares[node].first_x()
+        if ring.mirrored[tile]:
+            place[f"compare{node}"] = (tile * pitch + ring.tile_width - start + first, -UNDER, True, True)
+        else:
+            place[f"compare{node}"] = (tile * pitch + start - first, -UNDER, True, False)
+    x = 0.0
+    for stage in range(4):
+        dx, _, _, flipped = place[f"compare{stage}"]
+        x = max(x, dx if flipped else dx + compares[stage].width)
+    x += BLOCK_GAP
     for name in ("shifter", "toggle"):
-        place[name] = (x, -UNDER, True)
+        place[name] = (x, -UNDER, True, False)
         x += others[name].width + BLOCK_GAP
     blocks = dict(others, ring=ring, **{f"compare{stage}": compares[stage] for stage in range(4)})
 
-    def world_y(name, y):
-        dx, dy, mirror = place[name]
-        return dy - y if mirror else dy + y
+    def world(name, x, y):
+        canvas.dx, canvas.dy, canvas.mirror, canvas.flip = place[name]
+        return canvas.world(x, y)
+
+    def extent(name):
+        corners = [world(name, x, y) for x in (0, blocks[name].width) for y in (0, blocks[name].height)]
+        return min(c[0] for c in corners), max(c[0] for c in corners), min(c[1] for c in corners), max(c[1] for c in corners)
 
     upper_row = [name for name in blocks if not place[name][2]]
     lower_row = [name for name in blocks if place[name][2]]
-    above = max(world_y(name, blocks[name].height) for name in upper_row)
-    below = min(world_y(name, blocks[name].height) for name in lower_row)
+    above = max(extent(name)[3] for name in upper_row)
+    below = min(extent(name)[2] for name in lower_row)
+    right = max(extent(name)[1] for name in blocks)
 
     # one bus over the upper row and one under the lower row
     upper = sorted({net for name in upper_row for net in blocks[name].columns if net in outside})
@@ -639,37 +857,35 @@ def build():
     bus = {("upper", net): above + 1.0 + TRACK * index for index, net in enumerate(upper)}
     bus.update({("lower", net): below - 1.0 - TRACK * index for index, net in enumerate(lower)})
 
-    # blocks and their columns
+    # blocks and their columns, drawn in core coordinates
     reach = {}
     for name, block in blocks.items():
-        canvas.dx, canvas.dy, canvas.mirror = place[name]
+        canvas.dx, canvas.dy, canvas.mirror, canvas.flip = place[name]
         block.draw(canvas)
-        side = "lower" if canvas.mirror else "upper"
+        side = "lower" if place[name][2] else "upper"
+        columns = []
         for net, x in block.column_x.items():
-            ys = [world_y(name, y) for y in block.point_y(net)]
+            columns.append((net, world(name, x, 0)[0], [world(name, x, y)[1] for y in block.point_y(net)]))
+        canvas.dx = canvas.dy = 0.0
+        canvas.mirror = canvas.flip = False
+        for net, x, ys in columns:
             if net in outside:
                 y = bus[(side, net)]
-                reach.setdefault((side, net), []).append(x + canvas.dx)
+                reach.setdefault((side, net), []).append(x)
                 ys.append(y)
-                canvas.mirror, dy = False, canvas.dy
-                canvas.dy = 0.0
                 canvas.via2(x, y)
-                canvas.dy, canvas.mirror = dy, place[name][2]
-            canvas.mirror, dy = False, canvas.dy
-            canvas.dy = 0.0
             canvas.rect("m3", x - 0.165, min(ys) - 0.165, x + 0.165, max(ys) + 0.165)
-            canvas.dy, canvas.mirror = dy, place[name][2]
-    canvas.dx = canvas.dy = 0.0
-    canvas.mirror = False
 
-    # join each comparator input to its spacer in the ring
+    # join each comparator input to its stub in the ring
     for stage in range(4):
-        dx = place[f"compare{stage}"][0]
         for x, net in compares[stage].leaving_gates():
-            canvas.rect("m3", dx + x - 0.165, -0.5, dx + x + 0.165, -0.1)
+            x = world(f"compare{stage}", x, 0)[0]
+            canvas.dx = canvas.dy = 0.0
+            canvas.mirror = canvas.flip = False
+            canvas.rect("m3", x - 0.165, -0.5, x + 0.165, -0.1)
 
     # supplies used by both rows join the two buses at the right
-    x = max(place[name][0] + blocks[name].width for name in blocks) + 1.0
+    x = right + 1.0
     for net in sorted(set(upper) & set(lower)):
         for side in ("upper", "lower"):
             canvas.via2(x, bus[(side, net)])
