@@ -558,8 +558,8 @@ class Ring:
         self.n_head = 0.8 + 0.5 * len(self.outer["n"]) + 0.1
         self.n_bottom = self.n_head + 0.5
         self.n_top = self.n_bottom + max(first[short]["w"] for short, _ in RING_COLUMNS)
-        self.y_line = {net: self.n_top + 0.5 + CENTER * index for index, net in enumerate(NODES_ORDER)}
-        self.p_bottom = self.n_top + 0.5 + CENTER * (len(NODES_ORDER) - 1) + 0.5
+        self.y_line = {net: self.n_top + 0.5 + RING_PITCH * index for index, net in enumerate(NODES_ORDER)}
+        self.p_bottom = self.n_top + 0.5 + RING_PITCH * (len(NODES_ORDER) - 1) + 0.5
         self.y_contact = (self.n_top + self.p_bottom) / 2
         self.p_top = self.p_bottom + max(first[short]["w"] for _, short in RING_COLUMNS)
         self.p_head = self.p_top + 0.5
