@@ -203,17 +203,20 @@ def oriented(device):
     return device
 
 
-SPACE = {"li": 0.17, "m1": 0.14, "m3": 0.3}
+SPACE = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "via1": 0.17, "via2": 0.2}
 
 
 def clash(first, second):
-    """Two shapes of different nets on one layer that come too close."""
+    """Two shapes on one layer that come too close: shapes of one net may touch but not nearly."""
     layer, x0, y0, x1, y1, net = first
     other_layer, u0, v0, u1, v1, other_net = second
-    if layer != other_layer or net == other_net:
+    if layer != other_layer:
         return False
-    space = SPACE[layer] - 1e-6
-    return x0 < u1 + space and u0 < x1 + space and y0 < v1 + space and v0 < y1 + space
+    dx = max(u0 - x1, x0 - u1, 0.0)
+    dy = max(v0 - y1, y0 - v1, 0.0)
+    if net == other_net and not layer.startswith("via") and dx == 0 and dy == 0:
+        return False
+    return math.hypot(dx, dy) < SPACE[layer] - 1e-6
 
 
 class Block:
@@ -309,7 +312,7 @@ class Block:
         for item in rows["p"]:
             x = self.settle(item, max(x, tile_start.get(item.get("tile"), 0.3)), "p")
         self.column_x = {}
-        x = max(n_end, x) + 0.1
+        x = max(n_end, x) + 0.5
         for net in self.columns:
             self.column_x[net] = x
             x += COLUMN
@@ -343,12 +346,16 @@ class Block:
                 y0, y1 = (low, track + 0.16) if kind == "n" else (track - 0.16, high)
             strips.append((column, y0, y1, net, net not in self.jumpers and net != rail))
             shapes.append(("m1", column - 0.13, y0, column + 0.13, y1, net))
+            if net not in self.jumpers and net != rail:
+                track = self.track_y(net)
+                shapes.append(("via1", column - 0.075, track - 0.075, column + 0.075, track + 0.075, net))
+                shapes.append(("m2", column - 0.13, track - 0.16, column + 0.13, track + 0.16, net))
 
         # The contact stack and its metal-3 stub sit in the gap right of the drain, because a stub
         # over the device would load the gate with the source and drain strips under it.
         net = device["g"]
         tied = net == rail
-        stack = gate if tied else drain + 0.4
+        stack = gate if tied else drain + (0.45 if device["d"] == rail else 0.4)
         li = (min(gate, stack) - 0.165, head - 0.105, max(gate, stack) + 0.165, head + 0.105)
         shapes.append(("li", *li, net))
         stub = None
@@ -365,6 +372,10 @@ class Block:
                 end = self.outer_y(kind, net)
             stub = (stack, min(head, end), max(head, end))
             shapes.append(("m3", stack - 0.165, stub[1] - 0.165, stack + 0.165, stub[2] + 0.165, net))
+            for y in (head, end) if end != -0.3 else (head,):
+                shapes.append(("via2", stack - 0.1, y - 0.1, stack + 0.1, y + 0.1, net))
+                shapes.append(("m2", stack - 0.15, y - 0.185, stack + 0.15, y + 0.185, net))
+            shapes.append(("via1", stack - 0.075, head - 0.075, stack + 0.075, head + 0.075, net))
         return {"shapes": shapes, "strips": strips, "stack": stack, "stub": stub, "li": li, "tied": tied,
                 "width": width, "gate": gate, "head": head, "bottom": bottom}
 
@@ -532,7 +543,7 @@ class Block:
 RING_COLUMNS = [("XN2", "XP2"), ("XN1", "XP1"), ("XK1", "XK2"), ("XR2", "XR1"),
                 ("XN4", "XP4"), ("XN3", "XP3"), ("XK3", "XK4"), ("XR3", "XR4")]
 RING_DRAIN_LEFT = {"XK1", "XK2", "XR2", "XR1", "XK3", "XK4", "XR3", "XR4"}
-RING_COLUMN = 1.3
+RING_COLUMN = 1.35
 
 
 class Ring:
@@ -602,6 +613,8 @@ class Ring:
             plan[kind + "_cols"] = (x + 0.145, x + 0.435 + device["l"])
             plan[kind + "_gate"] = x + 0.29 + device["l"] / 2
         plan["stack"] = x + 0.435 + max(device_n["l"], device_p["l"]) + 0.41
+        if device_n["g"] != device_p["g"]:
+            plan["stack"] += 0.04
         plan["shared"] = device_n["g"] == device_p["g"]
         return plan
 
