@@ -9,7 +9,7 @@ TEMP ?=
 corner_of = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter $(1),ss),ss_hot),$(if $(filter $(1),ff),ff_cold),$(error unknown CORNER $(1)))
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup build tables sim sweep test clean
+.PHONY: setup build tables sim sweep layout test clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -37,7 +37,11 @@ sweep: setup build
 	signoff sim $(CONFIG) sweep --corner $(call corner_of,$(CORNER)) $(AT) --out build/sweep
 	$(PYTHON) -m levelstamp.record build/sweep results/sweep_$(call corner_of,$(CORNER)).csv --corner $(CORNER)
 
-test: setup build
+# The drawing writes build/layout/core.gds and extracts it to build/extracted/core.spice
+layout: setup
+	$(PYTHON) layout/core.py
+
+test: setup build layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "signoff/pending:"
