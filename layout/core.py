@@ -2,6 +2,7 @@
 #
 # The picture doc/core_layout.png is made by this script (python3 layout/core.py, or make layout).
 
+import itertools
 import math
 import re
 import subprocess
@@ -550,12 +551,11 @@ class Ring:
     """The four stages in folded order over their comparators, with the node lines between the
     device rows. Local y = 0 is the bottom of the VSS rail."""
 
-    def __init__(self, stages, order, mirrored, spacers, pitch):
+    def __init__(self, stages, order, mirrored, sense=()):
         self.stages = stages
         self.order = order
         self.mirrored = mirrored
-        self.spacers = spacers
-        self.pitch = pitch
+        self.sense = list(sense)
         first = stages[order[0]]
         self.outer = {"n": [], "p": []}
         for short_n, short_p in RING_COLUMNS:
@@ -577,7 +577,8 @@ class Ring:
         self.y_outer.update({net: self.p_head + 0.6 + 0.5 * index for index, net in enumerate(self.outer["p"])})
         self.y_top = self.p_head + 0.6 + 0.5 * (len(self.outer["p"]) - 1) + 0.56
         self.height = self.y_top + 0.24
-        self.tile_width = 0.3 + RING_COLUMN * len(RING_COLUMNS) + max(width for width, _ in spacers.values()) + 0.3
+        self.tile_width = 0.3 + RING_COLUMN * len(RING_COLUMNS) + 0.3
+        self.pitch = pitch = self.tile_width
         self.columns = list(self.outer["n"]) + list(self.outer["p"]) + ["VSS", "VDDRO"]
         x = pitch * len(order) + 0.3
         self.column_x = {}
@@ -589,12 +590,6 @@ class Ring:
     def tile_x(self, tile, x):
         """Ring x of a tile's local x."""
         return tile * self.pitch + (self.tile_width - x if self.mirrored[tile] else x)
-
-    def sense_x(self, tile):
-        """Ring x where the first comparator stub of a tile rises."""
-        start = 0.3 + RING_COLUMN * len(RING_COLUMNS)
-        width, stubs = self.spacers[self.order[tile]]
-        return self.tile_x(tile, start + stubs[0][0])
 
     def point_y(self, net):
         if net in self.y_outer:
@@ -630,9 +625,8 @@ class Ring:
                         points.setdefault(net, []).append(self.tile_x(tile, plan["n_cols"][side]))
                 if plan["shared"]:
                     points.setdefault(plan["n"]["g"], []).append(self.tile_x(tile, plan["stack"]))
-            start = 0.3 + RING_COLUMN * len(RING_COLUMNS)
-            for offset, net in self.spacers[stage][1]:
-                points.setdefault(net, []).append(self.tile_x(tile, start + offset))
+        for x, net in self.sense:
+            points.setdefault(net, []).append(x)
         return points
 
     def draw(self, canvas):
@@ -648,11 +642,10 @@ class Ring:
                     net = plan[kind]["g"]
                     if not plan["shared"] and net in self.y_outer:
                         outer_reach[net].append(self.tile_x(tile, plan["stack"]))
-            start = 0.3 + RING_COLUMN * len(RING_COLUMNS)
-            for offset, net in self.spacers[stage][1]:
-                canvas.rect("m3", start + offset - 0.165, -0.3, start + offset + 0.165, self.y_line[net])
-                canvas.via2(start + offset, self.y_line[net])
         canvas.dx, canvas.flip = base_dx, base_flip
+        for x, net in self.sense:
+            canvas.rect("m3", x - 0.165, -0.3, x + 0.165, self.y_line[net])
+            canvas.via2(x, self.y_line[net])
 
         # node lines, all of one length
         points = self.node_points()
@@ -798,27 +791,44 @@ def build():
             inputs = ["xcompare3_XIN1", "xshift_XM1", "xcompare3_XIN2", "xshift_XM2"]
         items = [named[name] for name in inputs] + [device for device in groups[f"compare{stage}"] if device["name"] not in inputs]
         compares[stage] = Block(f"compare{stage}", items, rails[f"compare{stage}"], outside, leaving=NODES)
-    pitch = max(block.width for block in compares.values()) + BLOCK_GAP
-
-    # ring stages in folded order, each over the comparator of the node it drives
+    # the comparators sit in one row under the ring, the outer two mirrored so that every input
+    # group faces the middle
     stages = {stage: {short: named[f"xring_XSTAGE{stage}_{short}"] for pair in RING_COLUMNS for short in pair}
               for stage in range(4)}
-    spacers = {}
-    for stage in range(4):
-        compare = compares[(stage + 1) % 4]
-        gates = compare.leaving_gates()
-        first = compare.first_x()
-        spacers[stage] = (gates[-1][0] - first + 0.5, [(x - first, net) for x, net in gates])
+    middle = Ring(stages, RING_ORDER, [False] * 4).pitch * len(RING_ORDER) / 2
+    total = sum(block.width for block in compares.values()) + BLOCK_GAP * 3
 
-    # mirror the stages so that the longest node is as short as it gets
+    def sense(places):
+        found = []
+        for node, (left, flipped) in places.items():
+            for x, net in compares[node].leaving_gates():
+                found.append((left + compares[node].width - x if flipped else left + x, net))
+        return found
+
+    def compare_places(slots):
+        """Left edge and mirroring of each comparator for one assignment of comparators to slots.
+
+        The row is shifted until every input rises inside the ring."""
+        places, x = {}, middle - total / 2
+        for slot, node in enumerate(slots):
+            places[node] = (x, slot < 2)
+            x += compares[node].width + BLOCK_GAP
+        xs = [x for x, _ in sense(places)]
+        shift = max(0.0, 1.0 - min(xs)) - max(0.0, max(xs) - (2 * middle - 1.0))
+        return {node: (left + shift, flipped) for node, (left, flipped) in places.items()}
+
+    # mirror the stages and order the comparators so that the longest node is as short as it gets
     choices = []
-    for code in range(16):
-        mirrored = [bool(code >> tile & 1) for tile in range(4)]
-        points = Ring(stages, RING_ORDER, mirrored, spacers, pitch).node_points()
-        choices.append((sorted((max(xs) - min(xs) for xs in points.values()), reverse=True), code))
-    lengths, code = min(choices)
-    ring = Ring(stages, RING_ORDER, [bool(code >> tile & 1) for tile in range(4)], spacers, pitch)
-    print(f"ring stages mirrored {code:04b}, longest node {lengths[0]:.2f} um")
+    for slots in itertools.permutations(range(4)):
+        places = compare_places(slots)
+        for code in range(16):
+            mirrored = [bool(code >> tile & 1) for tile in range(4)]
+            points = Ring(stages, RING_ORDER, mirrored, sense(places)).node_points()
+            choices.append((sorted((max(xs) - min(xs) for xs in points.values()), reverse=True), code, slots))
+    lengths, code, slots = min(choices)
+    places = compare_places(slots)
+    ring = Ring(stages, RING_ORDER, [bool(code >> tile & 1) for tile in range(4)], sense(places))
+    print(f"ring stages mirrored {code:04b}, comparators in order {slots}, longest node {lengths[0]:.2f} um")
 
     others = {name: Block(name, groups[name], rails[name], outside) for name in ("split", "enable", "shifter", "toggle")}
     library = gdstk.Library(unit=1e-6, precision=5e-9)
@@ -832,14 +842,8 @@ def build():
     for name in ("enable", "split"):
         x -= others[name].width + BLOCK_GAP
         place[name] = (x, 0.0, False, False)
-    start = 0.3 + RING_COLUMN * len(RING_COLUMNS)
-    for tile, stage in enumerate(RING_ORDER):
-        node = (stage + 1) % 4
-        first = compares[node].first_x()
-        if ring.mirrored[tile]:
-            place[f"compare{node}"] = (tile * pitch + ring.tile_width - start + first, -UNDER, True, True)
-        else:
-            place[f"compare{node}"] = (tile * pitch + start - first, -UNDER, True, False)
+    for node, (left, flipped) in places.items():
+        place[f"compare{node}"] = (left + compares[node].width if flipped else left, -UNDER, True, flipped)
     x = 0.0
     for stage in range(4):
         dx, _, _, flipped = place[f"compare{stage}"]
