@@ -551,7 +551,8 @@ class Ring:
     """The four stages in folded order over their comparators, with the node lines between the
     device rows. Local y = 0 is the bottom of the VSS rail."""
 
-    def __init__(self, stages, order, mirrored, sense=()):
+    def __init__(self, stages, order, mirrored, sense=(), margin=(0.0, 0.0)):
+        self.margin = margin
         self.stages = stages
         self.order = order
         self.mirrored = mirrored
@@ -580,7 +581,7 @@ class Ring:
         self.tile_width = 0.3 + RING_COLUMN * len(RING_COLUMNS) + 0.3
         self.pitch = pitch = self.tile_width
         self.columns = list(self.outer["n"]) + list(self.outer["p"]) + ["VSS", "VDDRO"]
-        x = pitch * len(order) + 0.3
+        x = margin[0] + pitch * len(order) + margin[1] + 0.3
         self.column_x = {}
         for net in self.columns:
             self.column_x[net] = x
@@ -589,7 +590,7 @@ class Ring:
 
     def tile_x(self, tile, x):
         """Ring x of a tile's local x."""
-        return tile * self.pitch + (self.tile_width - x if self.mirrored[tile] else x)
+        return self.margin[0] + tile * self.pitch + (self.tile_width - x if self.mirrored[tile] else x)
 
     def point_y(self, net):
         if net in self.y_outer:
@@ -634,7 +635,7 @@ class Ring:
         outer_reach = {net: [self.column_x[net]] for net in self.y_outer}
         for tile, stage in enumerate(self.order):
             canvas.flip = self.mirrored[tile]
-            canvas.dx = base_dx + tile * self.pitch + (self.tile_width if canvas.flip else 0.0)
+            canvas.dx = base_dx + self.margin[0] + tile * self.pitch + (self.tile_width if canvas.flip else 0.0)
             for index in range(len(RING_COLUMNS)):
                 plan = self.column_plan(stage, index)
                 self.draw_column(canvas, plan)
@@ -644,7 +645,7 @@ class Ring:
                         outer_reach[net].append(self.tile_x(tile, plan["stack"]))
         canvas.dx, canvas.flip = base_dx, base_flip
         for x, net in self.sense:
-            canvas.rect("m3", x - 0.165, -0.3, x + 0.165, self.y_line[net])
+            canvas.rect("m3", x - 0.165, -0.3, x + 0.165, self.y_line[net] + 0.165)
             canvas.via2(x, self.y_line[net])
 
         # node lines, all of one length
@@ -674,11 +675,11 @@ class Ring:
         canvas.rect("nsdm", 0.025, y - 0.275, width - 0.025, y + 0.275)
         Block.tap_contacts(self, canvas, y)
         canvas.rect("nwell", -0.2, self.p_bottom - 0.3, width + 0.2, y + 0.45)
-        end = self.pitch * len(self.order)
-        canvas.rect("nsdm", 0.1, self.n_bottom - 0.13, end, self.n_top + 0.13)
-        canvas.rect("psdm", 0.1, self.p_bottom - 0.13, end, self.p_top + 0.13)
+        start, end = self.margin[0] + 0.1, self.margin[0] + self.pitch * len(self.order)
+        canvas.rect("nsdm", start, self.n_bottom - 0.13, end, self.n_top + 0.13)
+        canvas.rect("psdm", start, self.p_bottom - 0.13, end, self.p_top + 0.13)
         for y in (self.n_head, self.y_contact, self.p_head):
-            canvas.rect("npc", 0.1, y - 0.2, end, y + 0.2)
+            canvas.rect("npc", start, y - 0.2, end, y + 0.2)
 
     def draw_column(self, canvas, plan):
         x = plan["x"]
@@ -813,9 +814,12 @@ def build():
         for slot, node in enumerate(slots):
             places[node] = (x, slot < 2)
             x += compares[node].width + BLOCK_GAP
+        return places
+
+    def margins(places):
+        """Room left and right of the stages, so that every input rises inside the ring."""
         xs = [x for x, _ in sense(places)]
-        shift = max(0.0, 1.0 - min(xs)) - max(0.0, max(xs) - (2 * middle - 1.0))
-        return {node: (left + shift, flipped) for node, (left, flipped) in places.items()}
+        return max(0.0, 1.0 - min(xs)), max(0.0, max(xs) - (2 * middle - 1.0))
 
     # mirror the stages and order the comparators so that the longest node is as short as it gets
     choices = []
@@ -823,11 +827,15 @@ def build():
         places = compare_places(slots)
         for code in range(16):
             mirrored = [bool(code >> tile & 1) for tile in range(4)]
-            points = Ring(stages, RING_ORDER, mirrored, sense(places)).node_points()
+            left, right = margins(places)
+            shifted = [(x + left, net) for x, net in sense(places)]
+            points = Ring(stages, RING_ORDER, mirrored, shifted, (left, right)).node_points()
             choices.append((sorted((max(xs) - min(xs) for xs in points.values()), reverse=True), code, slots))
     lengths, code, slots = min(choices)
     places = compare_places(slots)
-    ring = Ring(stages, RING_ORDER, [bool(code >> tile & 1) for tile in range(4)], sense(places))
+    left, right = margins(places)
+    places = {node: (x + left, flipped) for node, (x, flipped) in places.items()}
+    ring = Ring(stages, RING_ORDER, [bool(code >> tile & 1) for tile in range(4)], sense(places), (left, right))
     print(f"ring stages mirrored {code:04b}, comparators in order {slots}, longest node {lengths[0]:.2f} um")
 
     others = {name: Block(name, groups[name], rails[name], outside) for name in ("split", "enable", "shifter", "toggle")}
