@@ -652,7 +652,9 @@ class Ring:
         points = self.node_points()
         longest = max(max(xs) - min(xs) for xs in points.values())
         for net in NODES:
-            low = min(points[net])
+            # centre the added length on the node's own span, inside the ring
+            end = self.margin[0] + self.pitch * len(self.order) + self.margin[1]
+            low = min(max((min(points[net]) + max(points[net]) - longest) / 2, 0.5), end - 0.5 - longest)
             canvas.rect("m2", low - 0.2, self.y_line[net] - 0.07, low + longest + 0.2, self.y_line[net] + 0.07)
             canvas.label("m2", low, self.y_line[net], net)
 
