@@ -13,10 +13,11 @@ vdd vdd 0 {vdd}
 vddro vddro 0 {vddro}
 vbench vbench 0 {vdd}
 
-* reset for 2 ns, the ring runs from 3 ns to 33 ns, the comparators latch at 35 ns
-vs_in s_in 0 pwl(0 0 3n 0 3.03n {vdd} 33n {vdd} 33.03n 0)
+* reset for 2 ns, the ring runs from 3 ns to 83 ns, long enough for 22 periods of a slow ring,
+* and the comparators latch at 85 ns
+vs_in s_in 0 pwl(0 0 3n 0 3.03n {vdd} 83n {vdd} 83.03n 0)
 vr_in r_in 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
-vlatch_in latch_in 0 pwl(0 0 35n 0 35.03n {vdd})
+vlatch_in latch_in 0 pwl(0 0 85n 0 85.03n {vdd})
 xdrive_s s_in 0 0 vbench vbench s sky130_fd_sc_hd__buf_2
 xdrive_r r_in 0 0 vbench vbench r sky130_fd_sc_hd__buf_2
 xdrive_rb r_in 0 0 vbench vbench rb sky130_fd_sc_hd__inv_2
@@ -39,7 +40,7 @@ xload_qb1 qb1 0 0 vbench vbench load_qb1 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vddro) v(xdut.t0) v(ck0) v(q1)
-tran 10p 38n 0 1n
+tran 10p 88n 0 1n
 
 * ring period over 20 periods, from the second rise of T0
 meas tran railro find v(vddro) at=1n
