@@ -1,6 +1,4 @@
 # Core layout
-#
-# The picture doc/core_layout.png is made by this script (python3 layout/core.py, or make layout).
 
 import itertools
 import math
@@ -31,8 +29,6 @@ FINGER_MAX = 3.5
 # Pitches of the metal-2 tracks (buses and block channels) and the metal-3 columns
 TRACK = 0.6
 CENTER = 0.5
-# The ring's node tracks are spaced wider, because their coupling is most of the node load
-RING_PITCH = 0.5
 COLUMN = 0.7
 # Space between neighbouring blocks, so that their wells stay 1.27 um apart
 BLOCK_GAP = 1.8
@@ -225,49 +221,43 @@ class Block:
     outer edges, with a track for each net that only reaches gates of one row, and sources on a
     supply run straight out to the rails. Every net that leaves the block has a metal-3 column.
 
-    Local y = 0 is the bottom of the VSS rail. The NMOS row may hold spacers, gaps where gates of
-    another block come up into the channel on metal 3."""
+    Local y = 0 is the bottom of the VSS rail. Gates on a net in leaving run out through the NMOS
+    edge on metal 3 instead of to the channel."""
 
-    def __init__(self, name, items, top_rail, outside, leaving=(), balanced=(), pitch=CENTER):
+    def __init__(self, name, items, top_rail, outside, leaving=()):
         self.name = name
         self.top_rail = top_rail
         self.rail = {"n": "VSS", "p": top_rail}
         self.leaving = set(leaving)
         rows = {"n": [], "p": []}
         for item in items:
-            if "spacer" in item:
-                rows["n"].append(item)
-            else:
-                rows[item["type"]].extend(oriented(one) for one in fingers(item))
+            rows[item["type"]].extend(oriented(one) for one in fingers(item))
         self.rows = rows
         self.has_p = bool(rows["p"])
-        devices = [item for kind in "np" for item in rows[kind] if "spacer" not in item]
+        devices = rows["n"] + rows["p"]
 
         # nets that join two neighbouring contacts of one row take a metal-1 jumper
         gates = {device["g"] for device in devices}
         self.jumpers = set()
         for kind, other in (("n", "p"), ("p", "n")):
-            columns = [net for item in rows[kind] if "spacer" not in item for net in (item["s"], item["d"])]
+            columns = [net for item in rows[kind] for net in (item["s"], item["d"])]
             for net in set(columns):
                 spots = [index for index, one in enumerate(columns) if one == net]
                 if (len(spots) == 2 and spots[1] == spots[0] + 1 and net not in gates and net not in outside
                         and net != self.rail[kind]
-                        and all(net not in (one["s"], one["d"]) for one in rows[other] if "spacer" not in one)):
+                        and all(net not in (one["s"], one["d"]) for one in rows[other])):
                     self.jumpers.add(net)
 
         # the channel takes sources and drains and shared gates, the outer tracks the rest
         center, outer = [], {"n": [], "p": []}
         for kind in "np":
             for item in rows[kind]:
-                if "spacer" in item:
-                    center.extend(net for _, net in item["stubs"])
-                    continue
                 center.extend(item[role] for role in "sd" if item[role] not in self.jumpers and item[role] != self.rail[kind])
         for kind, other in (("n", "p"), ("p", "n")):
             for item in rows[kind]:
-                if "spacer" in item or item["g"] == self.rail[kind] or (kind == "n" and item["g"] in self.leaving):
+                if item["g"] == self.rail[kind] or (kind == "n" and item["g"] in self.leaving):
                     continue
-                shared = any(item["g"] == one["g"] for one in rows[other] if "spacer" not in one)
+                shared = any(item["g"] == one["g"] for one in rows[other])
                 (center if item["g"] in center or shared else outer[kind]).append(item["g"])
         center = list(dict.fromkeys(center))
         center.sort(key=lambda net: NODES_ORDER.index(net) if net in NODES_ORDER else -1)
@@ -277,7 +267,6 @@ class Block:
         self.columns = [net for net in ["VSS"] + center + list(self.outer["n"]) + list(self.outer["p"]) + [top_rail]
                         if net in nets and (net in outside or net in ("VSS", top_rail))]
         self.columns = list(dict.fromkeys(net for net in self.columns if net != top_rail or self.has_p))
-        self.balanced = [net for net in balanced if net in self.center]
 
         # vertical plan
         self.y_vss = 0.24
@@ -285,9 +274,9 @@ class Block:
         self.y_outer_n = [0.8 + 0.5 * index for index in range(n_outer)]
         self.n_head = self.y_outer_n[-1] + 0.6 if n_outer else 0.85
         self.n_bottom = self.n_head + 0.5
-        self.n_wmax = max((item["w"] for item in rows["n"] if "spacer" not in item), default=0.42)
+        self.n_wmax = max((item["w"] for item in rows["n"]), default=0.42)
         first = self.n_bottom + self.n_wmax + 0.45
-        self.y_center = [first + pitch * index for index in range(len(center))]
+        self.y_center = [first + CENTER * index for index in range(len(center))]
         self.p_bottom = (self.y_center[-1] if center else first) + 0.45
         self.p_wmax = max((item["w"] for item in rows["p"]), default=0.42)
         self.p_head = self.p_bottom + self.p_wmax + 0.5
@@ -297,21 +286,14 @@ class Block:
 
         # place each device at the first spot clear of what is placed already
         self.placed = {"n": [], "p": []}
-        self.shapes, tile_start = [], {}
+        self.shapes = []
         x = 0.3
         for item in rows["n"]:
-            tile_start.setdefault(item.get("tile"), x)
-            if "spacer" in item:
-                self.placed["n"].append(x)
-                for offset, net in item["stubs"]:
-                    self.shapes.append(("m3", x + offset - 0.165, -1.0, x + offset + 0.165, self.track_y(net) + 0.165, net))
-                x += item["spacer"]
-                continue
             x = self.settle(item, x, "n")
         n_end = x
         x = 0.3
         for item in rows["p"]:
-            x = self.settle(item, max(x, tile_start.get(item.get("tile"), 0.3)), "p")
+            x = self.settle(item, x, "p")
         self.column_x = {}
         x = max(n_end, x) + 0.5
         for net in self.columns:
@@ -383,32 +365,11 @@ class Block:
     def outer_y(self, kind, net):
         return (self.y_outer_n if kind == "n" else self.y_outer_p)[self.outer[kind][net]]
 
-    def sense_x(self, tile):
-        return next(x for item, x in zip(self.rows["n"], self.placed["n"]) if item.get("sense") and item["tile"] == tile)
-
-    def center_spans(self):
-        """Extent of every channel track, from the contacts and stubs that land on it."""
-        spans = {}
-        for kind in "np":
-            for item, x in zip(self.rows[kind], self.placed[kind]):
-                found = []
-                if "spacer" in item:
-                    found = [(x + offset, net) for offset, net in item["stubs"]]
-                else:
-                    plan = self.plan(item, x, kind)
-                    found = [(column, net) for column, _, _, net, to_track in plan["strips"] if to_track]
-                    if plan["stub"] and item["g"] in self.center and not (kind == "n" and item["g"] in self.leaving):
-                        found.append((plan["stack"], item["g"]))
-                for column, net in found:
-                    low, high = spans.get(net, (column, column))
-                    spans[net] = (min(low, column), max(high, column))
-        return spans
-
     def leaving_gates(self):
         """Local x and net of every gate stub that leaves through the NMOS edge."""
         found = []
         for item, x in zip(self.rows["n"], self.placed["n"]):
-            if "spacer" not in item and item["g"] in self.leaving:
+            if item["g"] in self.leaving:
                 found.append((self.plan(item, x, "n")["stack"], item["g"]))
         return found
 
@@ -437,12 +398,6 @@ class Block:
         for kind in "np":
             ends = {}
             for item, x in zip(self.rows[kind], self.placed[kind]):
-                if "spacer" in item:
-                    for offset, net in item["stubs"]:
-                        canvas.rect("m3", x + offset - 0.165, -0.3, x + offset + 0.165, self.track_y(net))
-                        canvas.via2(x + offset, self.track_y(net))
-                        reach(("c", net), x + offset)
-                    continue
                 plan = self.plan(item, x, kind)
                 draw_mos(canvas, x, plan["bottom"], item["w"], item["l"], plan["head"])
                 for column, y0, y1, net, to_track in plan["strips"]:
@@ -479,10 +434,9 @@ class Block:
                 middle = (max(y0, v0) + min(y1, v1)) / 2
                 canvas.rect("m1", left, middle - 0.13, right, middle + 0.13)
 
-        devices_n = [x for item, x in zip(self.rows["n"], self.placed["n"]) if "spacer" not in item]
-        if devices_n:
-            canvas.rect("nsdm", devices_n[0] - 0.13, self.n_bottom - 0.13, self.width - 0.2, self.n_bottom + self.n_wmax + 0.13)
-            canvas.rect("npc", devices_n[0] - 0.1, self.n_head - 0.2, self.width - 0.2, self.n_head + 0.2)
+        if self.rows["n"]:
+            canvas.rect("nsdm", self.placed["n"][0] - 0.13, self.n_bottom - 0.13, self.width - 0.2, self.n_bottom + self.n_wmax + 0.13)
+            canvas.rect("npc", self.placed["n"][0] - 0.1, self.n_head - 0.2, self.width - 0.2, self.n_head + 0.2)
         if self.has_p:
             canvas.rect("psdm", self.placed["p"][0] - 0.13, self.p_bottom - 0.13, self.width - 0.2, self.p_bottom + self.p_wmax + 0.13)
             canvas.rect("npc", self.placed["p"][0] - 0.1, self.p_head - 0.2, self.width - 0.2, self.p_head + 0.2)
@@ -502,12 +456,6 @@ class Block:
                 canvas.rail_stack(x, self.y_top)
 
         # ring nodes all of one length
-        if self.balanced:
-            longest = max(spans[("c", net)][1] - spans[("c", net)][0] for net in self.balanced)
-            for net in self.balanced:
-                low = spans[("c", net)][0]
-                spans[("c", net)] = (low, low + longest)
-
         # tracks
         for (kind, net), (low, high) in spans.items():
             y = self.track_y(net) if kind == "c" else self.outer_y(kind, net)
@@ -570,8 +518,8 @@ class Ring:
         self.n_head = 0.8 + 0.5 * len(self.outer["n"]) + 0.1
         self.n_bottom = self.n_head + 0.5
         self.n_top = self.n_bottom + max(first[short]["w"] for short, _ in RING_COLUMNS)
-        self.y_line = {net: self.n_top + 0.5 + RING_PITCH * index for index, net in enumerate(NODES_ORDER)}
-        self.p_bottom = self.n_top + 0.5 + RING_PITCH * (len(NODES_ORDER) - 1) + 0.5
+        self.y_line = {net: self.n_top + 0.5 + CENTER * index for index, net in enumerate(NODES_ORDER)}
+        self.p_bottom = self.n_top + 0.5 + CENTER * (len(NODES_ORDER) - 1) + 0.5
         self.y_contact = (self.n_top + self.p_bottom) / 2
         self.p_top = self.p_bottom + max(first[short]["w"] for _, short in RING_COLUMNS)
         self.p_head = self.p_top + 0.5
@@ -938,6 +886,7 @@ def build():
     return library, top
 
 
+# doc/core_layout.png is drawn here from the polygons, by make layout (python3 layout/core.py)
 def picture(top):
     import matplotlib
     matplotlib.use("Agg")
