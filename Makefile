@@ -44,9 +44,11 @@ layout: setup
 test: setup build layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) | tee build/signoff.log
+	signoff run signoff/core.toml | tee build/signoff_core.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -qv "SIGNOFF FAIL\|SIGNOFF ERROR"
+	@tail -n 1 build/signoff_core.log | grep -qv "SIGNOFF FAIL\|SIGNOFF ERROR"
 
 clean:
 	rm -rf build

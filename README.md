@@ -22,8 +22,8 @@ and count into an 11-bit code whose LSB is one ring stage delay (the ring period
 
 ## Results
 
-Every figure below is from the schematic netlists with estimated wire loads (no layout is
-drawn yet), simulated in ngspice by `signoff run signoff/levelstamp.toml` on this tree, with the
+Every figure below is from the schematic netlists with estimated wire loads, taken before the
+core was drawn, simulated in ngspice by `signoff run signoff/levelstamp.toml`, with the
 assembler co-simulated where the bench needs a code. A figure is the worst over the corners that
 its row names. The calmode figures were taken with `signoff sim signoff/levelstamp.toml calmode`
 after the calibration offset was set to its typical value.
@@ -49,6 +49,42 @@ At ff_cold with VDDRO at 1.98 V the LSB is 66 ps, so 2047 LSB span 135 ns. The s
 that the trigger converts is about 0.5 ns, because the stop flip-flop is armed about 470 ps after
 SPKN falls. A recorded stop sweep at ff_cold is in `results/sweep_ff_cold.csv`.
 
+Since the core is drawn, `signoff/levelstamp.toml` simulates it as extracted. At tt the channel's
+LSB is then 156.3 ps and its active power 1.54 mW (`signoff sim signoff/levelstamp.toml lsb
+--corner tt` and `... power --corner tt`). The other rows have not been rerun with the drawn core.
+
+## Core layout
+
+`make layout` draws the core with `layout/core.py` into `build/layout/core.gds`, extracts it
+with `signoff extract signoff/core.toml core` into `build/extracted/core.spice`, and redraws
+`doc/core_layout.png`. Every device takes its width and length from the `spice/` netlists when
+the script runs, and devices wider than 3.5 um are drawn as equal parallel fingers.
+
+The four ring stages are placed in folded order (0, 1, 3, 2), each stage a row of NMOS under a
+row of PMOS in columns. The eight node lines run in the gap between the two rows and are all of
+one length. The four comparators are identical and sit in one row under the ring, the outer two
+mirrored so that every input group faces the middle. Each comparator block starts with its two
+input transistors and the two level-shifter input gates on the same nodes (dummies, or the real
+pair on T3 and TB3), and their gates rise into the ring on metal 3. The other blocks (the enable
+and reset drivers, the level shifter and toggle stage 0) are rows of NMOS and PMOS that face one
+metal-2 channel, with a metal-3 column for every net that leaves the block and a bus above and
+below the core.
+
+| figure | value | command, corner |
+|---|---|---|
+| DRC (KLayout and Magic), LVS, PEX | pass | `signoff run signoff/core.toml` |
+| core area | 8148 um2 | `signoff run signoff/core.toml` |
+| LSB of the core alone (lsb, limit 150 ps) | 151.0 ps | tt |
+| | 180.4 ps | ss_hot |
+| | 171.9 ps | ss_cold |
+| | 130.1 ps | ff_cold |
+| load of each ring node | 30.6 to 32.4 fF, spread 5.8% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice` |
+| wiring on each ring node | 11.2 to 13.0 fF | extracted capacitors in `build/extracted/core.spice` |
+
+The LSB row is missed at three corners and stays open. The same extracted netlist with its wiring
+capacitors removed gives 101 ps at ss_hot, so the drawn wiring, not the devices, costs the
+difference, while the ring was sized for 2 fF of wiring a node. The node balance test fails too.
+
 ## Set-up
 
 On a fresh machine these two commands do all the set-up. Each installs the Python packages
@@ -68,6 +104,7 @@ Other targets:
 |---|---|
 | `make tables` | gm/ID and inverter-delay sweeps of the kit's devices at tt, ss and ff, into `tables/` |
 | `make sweep CORNER=ff` | the stop sweep in LSB/8 steps at one corner, recorded in `results/sweep_CORNER.csv` |
+| `make layout` | draws and extracts the core (needs gdstk), see Core layout |
 
 ## Sign-off
 
@@ -77,6 +114,11 @@ limits (`signoff/levelstamp.limits.toml`, a copy of the locked file) and holds e
 its row. Its last line is the verdict. Only `SIGNOFF PASS` means that the channel is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason,
 which is where the channel stands now. `SIGNOFF FAIL` fails `make test` and CI.
+
+`make test` first draws and extracts the core, and after the channel it runs
+`signoff run signoff/core.toml` on the drawn core alone (kind analog, limits in
+`signoff/core.limits.toml`): DRC in KLayout and Magic, LVS, extraction, the lsb row at the four
+corners and the two planted faults of `tests/faults/`. That run takes about 4 minutes on 2 cores.
 
 The whole `signoff run` took 36 minutes on 8 cores (181 CPU-minutes), measured while one more
 sweep ran beside it. That is well over the plan's budget of about 100 CPU-minutes. The sweep and
@@ -92,8 +134,9 @@ other benches take 1.5 to 8 minutes each (idle about 8 against 2).
 | `spice/` | one subcircuit a block: quench, trigger, ring, comparator, levelshift, toggle, and the parents core and levelstamp |
 | `benches/` | ngspice decks of the sign-off benches, their fixture and the bench SPAD model |
 | `rtl/`, `tb/` | the code assembler and its one-vector wrapper for d_cosim |
-| `levelstamp/` | Python measurements (DNL, carry residual, bubbles), the sweep recorder and the sizing tables |
+| `layout/` | the gdstk script that draws the core |
+| `levelstamp/` | Python measurements (DNL, carry residual, bubbles, ring node loads), the sweep recorder and the sizing tables |
 | `tests/` | Python tests, with recorded cases in `tests/cases/` |
-| `doc/` | the design review table and the design failure notes |
+| `doc/` | the design review table, the design failure notes and the picture of the core layout |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tables/`, `results/` | generated sizing tables and recorded sweeps, each naming the command that made it |
