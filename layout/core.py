@@ -810,7 +810,10 @@ def build():
     for name in ("shifter", "toggle"):
         place[name] = (x, -UNDER, True, False)
         x += others[name].width + BLOCK_GAP
-    blocks = dict(others, ring=ring, **{f"compare{stage}": compares[stage] for stage in range(4)})
+    # the shifter and toggle stage are drawn last, so that resizing them moves nothing before them
+    blocks = {"split": others["split"], "enable": others["enable"], "ring": ring}
+    blocks.update({f"compare{stage}": compares[stage] for stage in range(4)})
+    blocks.update(shifter=others["shifter"], toggle=others["toggle"])
 
     def world(name, x, y):
         canvas.dx, canvas.dy, canvas.mirror, canvas.flip = place[name]
