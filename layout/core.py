@@ -750,9 +750,13 @@ def build():
     total = sum(block.width for block in compares.values()) + BLOCK_GAP * 3
 
     def sense(places):
+        """Ring x where each comparator's inputs rise, one stub a node."""
         found = []
         for node, (left, flipped) in places.items():
+            first = {}
             for x, net in compares[node].leaving_gates():
+                first.setdefault(net, x)
+            for net, x in first.items():
                 found.append((left + compares[node].width - x if flipped else left + x, net))
         return found
 
@@ -854,13 +858,16 @@ def build():
                 canvas.via2(x, y)
             canvas.rect("m3", x - 0.165, min(ys) - 0.165, x + 0.165, max(ys) + 0.165)
 
-    # join each comparator input to its stub in the ring
+    # Join the comparator input and the shifter input of each node under the ring, so that a
+    # single stub rises into it.
     for stage in range(4):
+        stubs = {}
         for x, net in compares[stage].leaving_gates():
-            x = world(f"compare{stage}", x, 0)[0]
-            canvas.dx = canvas.dy = 0.0
-            canvas.mirror = canvas.flip = False
-            canvas.rect("m3", x - 0.165, -0.5, x + 0.165, -0.1)
+            stubs.setdefault(net, []).append(world(f"compare{stage}", x, 0)[0])
+        canvas.dx = canvas.dy = 0.0
+        canvas.mirror = canvas.flip = False
+        for net, xs in stubs.items():
+            canvas.rect("m3", min(xs) - 0.165, -0.5, max(xs) + 0.165, -0.2)
 
     # supplies used by both rows join the two buses at the right
     x = right + 1.0
