@@ -49,9 +49,10 @@ At ff_cold with VDDRO at 1.98 V the LSB is 66 ps, so 2047 LSB span 135 ns. The s
 that the trigger converts is about 0.5 ns, because the stop flip-flop is armed about 470 ps after
 SPKN falls. A recorded stop sweep at ff_cold is in `results/sweep_ff_cold.csv`.
 
-Since the core is drawn, `signoff/levelstamp.toml` simulates it as extracted. At tt the channel's
-LSB is then 156.3 ps and its active power 1.54 mW (`signoff sim signoff/levelstamp.toml lsb
---corner tt` and `... power --corner tt`). The other rows have not been rerun with the drawn core.
+Since the core is drawn, `signoff/levelstamp.toml` simulates it as extracted. The channel's LSB
+is then 142.2 ps at tt and 165.6 ps at ss_hot, and its active power at tt 1.56 mW
+(`signoff sim signoff/levelstamp.toml lsb --corner tt`, the same at ss_hot, and `... power
+--corner tt`). The other rows and corners have not been rerun with the drawn core.
 
 ## Core layout
 
@@ -73,16 +74,16 @@ below the core.
 | figure | value | command, corner |
 |---|---|---|
 | DRC (KLayout and Magic), LVS, PEX | pass | `signoff run signoff/core.toml` |
-| core area | 8148 um2 | `signoff run signoff/core.toml` |
-| LSB of the core alone (lsb, limit 150 ps) | 151.0 ps | tt |
-| | 180.4 ps | ss_hot |
-| | 171.9 ps | ss_cold |
-| | 130.1 ps | ff_cold |
-| load of each ring node | 30.6 to 32.4 fF, spread 5.8% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice` |
-| wiring on each ring node | 11.2 to 13.0 fF | extracted capacitors in `build/extracted/core.spice` |
+| core area | 8086 um2 | `signoff run signoff/core.toml` |
+| LSB of the core alone (lsb, limit 150 ps) | 147.8 ps | tt |
+| | 177.4 ps | ss_hot |
+| | 168.8 ps | ss_cold |
+| | 127.7 ps | ff_cold |
+| load of each ring node | 30.4 to 32.0 fF, spread 5.2% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice` |
+| wiring on each ring node | 11.0 to 12.6 fF | extracted capacitors in `build/extracted/core.spice` |
 
-The LSB row is missed at three corners and stays open. The same extracted netlist with its wiring
-capacitors removed gives 101 ps at ss_hot, so the drawn wiring, not the devices, costs the
+The LSB row is missed at ss_hot and ss_cold and stays open. The same extracted netlist with its
+wiring capacitors removed gives 102 ps at ss_hot, so the drawn wiring, not the devices, costs the
 difference, while the ring was sized for 2 fF of wiring a node. The node balance test fails too.
 
 ## Set-up
