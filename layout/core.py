@@ -16,6 +16,8 @@ PORTS = "S R RB LATCH PH0 PH1 PH2 PH3 CK0 Q0 QB0 VDDRO VDD VSS".split()
 NODES = ["T0", "TB0", "T1", "TB1", "T2", "TB2", "T3", "TB3"]
 # ring node tracks keep each node away from its complement
 NODES_ORDER = ["T0", "T1", "T2", "T3", "TB0", "TB1", "TB2", "TB3"]
+# phase of each ring node in degrees, one stage delay apart
+PHASE = {net: 45 * index for index, net in enumerate(NODES_ORDER)}
 
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -562,6 +564,31 @@ class Ring:
         plan["shared"] = device_n["g"] == device_p["g"]
         return plan
 
+    def line_spans(self):
+        """Extent of each node line, all of the longest node's length, the added length centred on
+        the node's own span and kept inside the ring."""
+        points = self.node_points()
+        longest = max(max(xs) - min(xs) for xs in points.values())
+        end = self.margin[0] + self.pitch * len(self.order) + self.margin[1]
+        spans = {}
+        for net in NODES:
+            low = min(max((min(points[net]) + max(points[net]) - longest) / 2, 0.5), end - 0.5 - longest)
+            spans[net] = (low, low + longest)
+        return spans
+
+    def order_lines(self):
+        """Stack the node lines so that neighbours share little length, weighted by how far apart
+        in phase they switch: a line beside its complement costs twice its coupling."""
+        spans = self.line_spans()
+
+        def cost(first, second):
+            shared = max(0.0, min(spans[first][1], spans[second][1]) - max(spans[first][0], spans[second][0]))
+            return shared * (1 - math.cos(math.radians(PHASE[first] - PHASE[second])))
+
+        order = min(itertools.permutations(NODES), key=lambda order: sum(cost(a, b) for a, b in zip(order, order[1:])))
+        self.y_line = {net: self.n_top + 0.5 + CENTER * index for index, net in enumerate(order)}
+        return order
+
     def node_points(self):
         """Ring x of every contact on each node line."""
         points = {}
@@ -597,13 +624,8 @@ class Ring:
             canvas.via2(x, self.y_line[net])
 
         # node lines, all of one length
-        points = self.node_points()
-        longest = max(max(xs) - min(xs) for xs in points.values())
-        for net in NODES:
-            # centre the added length on the node's own span, inside the ring
-            end = self.margin[0] + self.pitch * len(self.order) + self.margin[1]
-            low = min(max((min(points[net]) + max(points[net]) - longest) / 2, 0.5), end - 0.5 - longest)
-            canvas.rect("m2", low - 0.2, self.y_line[net] - 0.07, low + longest + 0.2, self.y_line[net] + 0.07)
+        for net, (low, high) in self.line_spans().items():
+            canvas.rect("m2", low - 0.2, self.y_line[net] - 0.07, high + 0.2, self.y_line[net] + 0.07)
             canvas.label("m2", low, self.y_line[net], net)
 
         # enable and reset lines with their columns
@@ -790,7 +812,9 @@ def build():
     left, right = margins(places)
     places = {node: (x + left, flipped) for node, (x, flipped) in places.items()}
     ring = Ring(stages, RING_ORDER, [bool(code >> tile & 1) for tile in range(4)], sense(places), (left, right))
+    lines = ring.order_lines()
     print(f"ring stages mirrored {code:04b}, comparators in order {slots}, longest node {lengths[0]:.2f} um")
+    print(f"node lines from the NMOS side: {' '.join(lines)}")
 
     others = {name: Block(name, groups[name], rails[name], outside) for name in ("split", "enable", "shifter", "toggle")}
     library = gdstk.Library(unit=1e-6, precision=5e-9)
