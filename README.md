@@ -75,12 +75,12 @@ below the core.
 |---|---|---|
 | DRC (KLayout and Magic), LVS, PEX | pass | `signoff run signoff/core.toml` |
 | core area | 8086 um2 | `signoff run signoff/core.toml` |
-| LSB of the core alone (lsb, limit 150 ps) | 147.8 ps | tt |
-| | 177.4 ps | ss_hot |
-| | 168.8 ps | ss_cold |
-| | 127.7 ps | ff_cold |
-| load of each ring node | 30.4 to 32.0 fF, spread 5.2% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice` |
-| wiring on each ring node | 11.0 to 12.6 fF | extracted capacitors in `build/extracted/core.spice` |
+| LSB of the core alone (lsb, limit 150 ps) | 148.5 ps | tt |
+| | 177.1 ps | ss_hot |
+| | 169.7 ps | ss_cold |
+| | 127.9 ps | ff_cold |
+| load of each ring node | 30.1 to 31.7 fF, spread 5.2% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice` |
+| wiring on each ring node | 10.7 to 12.4 fF | extracted capacitors in `build/extracted/core.spice` |
 
 The LSB row is missed at ss_hot and ss_cold and stays open. The same extracted netlist with its
 wiring capacitors removed gives 102 ps at ss_hot, so the drawn wiring, not the devices, costs the
