@@ -50,7 +50,7 @@ that the trigger converts is about 0.5 ns, because the stop flip-flop is armed a
 SPKN falls. A recorded stop sweep at ff_cold is in `results/sweep_ff_cold.csv`.
 
 Since the core is drawn, `signoff/levelstamp.toml` simulates it as extracted. The channel's LSB
-is then 142.2 ps at tt and 165.6 ps at ss_hot, and its active power at tt 1.56 mW
+is then 142.6 ps at tt and 166.1 ps at ss_hot, and its active power at tt 1.56 mW
 (`signoff sim signoff/levelstamp.toml lsb --corner tt`, the same at ss_hot, and `... power
 --corner tt`). The other rows and corners have not been rerun with the drawn core.
 
