@@ -3,9 +3,9 @@
 .subckt comparator INP INN CLK OUT VDD VSS
 
 * clocked tail and input pair
-XT TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ keeps the tail drop small at Vddro/2 input level
-XIN1 P INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 2 fF on a ring node, offset well under 100 mV
-XIN2 Q INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as XIN1
+XT TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice an input device, the inputs are at the rails when CLK rises
+XIN1 P INP TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the keepers bring the ring nodes to the rails before CLK rises, so the pair only steers
+XIN2 Q INN TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XIN1
 
 * regenerative latch
 XLN1 ON OP P VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast regeneration, below the input pair
