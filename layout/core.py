@@ -495,6 +495,9 @@ RING_COLUMNS = [("XN2", "XP2"), ("XN1", "XP1"), ("XK1", "XK2"), ("XR2", "XR1"),
                 ("XN4", "XP4"), ("XN3", "XP3"), ("XK3", "XK4"), ("XR3", "XR4")]
 RING_DRAIN_LEFT = {"XK1", "XK2", "XR2", "XR1", "XK3", "XK4", "XR3", "XR4"}
 RING_COLUMN = 1.35
+# grounded metal-1 straps in the margins beside the stages
+DUMMY_WIDTH = 0.5
+DUMMY_SPACE = 0.16
 
 
 class Ring:
@@ -627,6 +630,17 @@ class Ring:
         for net, (low, high) in self.line_spans().items():
             canvas.rect("m2", low - 0.2, self.y_line[net] - 0.07, high + 0.2, self.y_line[net] + 0.07)
             canvas.label("m2", low, self.y_line[net], net)
+
+        # Fill the margins beside the stages with grounded straps under the node lines. A line
+        # end over an empty margin crosses fewer straps than one over the stages, which left the
+        # lines of the two skip links a femtofarad heavier than the rest.
+        top = max(self.y_line.values()) + 0.3
+        end = self.margin[0] + self.pitch * len(self.order)
+        for low, high in ((0.4, self.margin[0] - 0.2), (end + 0.2, end + self.margin[1] - 0.1)):
+            x = low
+            while x + DUMMY_WIDTH <= high:
+                canvas.rect("m1", x, 0.2, x + DUMMY_WIDTH, top)
+                x += DUMMY_WIDTH + DUMMY_SPACE
 
         # enable and reset lines with their columns
         for net, xs in outer_reach.items():
