@@ -16,5 +16,12 @@ let supply_power = -(v(vdd) * i(vdd) + v(vddro) * i(vddro))
 meas tran mean_power avg supply_power from=$&photon to=$&stop_rise
 let active_mw = mean_power * 1e3
 print active_mw
+
+* share of the ring rail
+let ring_power = -(v(vddro) * i(vddro))
+meas tran mean_ring_power avg ring_power from=$&photon to=$&stop_rise
+let vddro_mw = mean_ring_power * 1e3
+let vdd_mw = active_mw - vddro_mw
+print vddro_mw vdd_mw
 .endc
 .end
