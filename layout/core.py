@@ -490,10 +490,13 @@ class Block:
 # Ring
 
 # Each stage is a row of columns, one NMOS under one PMOS, with the node lines in the gap between
-# the rows and the shared gates contacted in the middle of that gap.
-RING_COLUMNS = [("XN2", "XP2"), ("XN1", "XP1"), ("XK1", "XK2"), ("XR2", "XR1"),
-                ("XN4", "XP4"), ("XN3", "XP3"), ("XK3", "XK4"), ("XR3", "XR4")]
-RING_DRAIN_LEFT = {"XK1", "XK2", "XR2", "XR1", "XK3", "XK4", "XR3", "XR4"}
+# the rows and the shared gates contacted in the middle of that gap. The Q half and the QB half
+# of a stage each keep their driver, reset and keeper side by side, with the keepers in the
+# middle, so that each output spans four columns. A column whose devices differ in length keeps
+# its drain on the left, where the NMOS and PMOS contacts line up under one strap.
+RING_COLUMNS = [("XN2", "XP2"), ("XN1", "XP1"), ("XR2", "XR1"), ("XK1", "XK2"),
+                ("XK3", "XK4"), ("XR3", "XR4"), ("XN3", "XP3"), ("XN4", "XP4")]
+RING_DRAIN_LEFT = {"XK1", "XK2", "XR2", "XR1", "XK3", "XK4", "XR3", "XR4", "XN3", "XP3", "XN4", "XP4"}
 RING_COLUMN = 1.35
 # grounded metal-1 straps in the margins beside the stages
 DUMMY_WIDTH = 0.5
