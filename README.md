@@ -62,29 +62,43 @@ with `signoff extract signoff/core.toml core` into `build/extracted/core.spice`,
 the script runs, and devices wider than 3.5 um are drawn as equal parallel fingers.
 
 The four ring stages are placed in folded order (0, 1, 3, 2), each stage a row of NMOS under a
-row of PMOS in columns. The eight node lines run in the gap between the two rows and are all of
-one length. The four comparators are identical and sit in one row under the ring, the outer two
-mirrored so that every input group faces the middle. Each comparator block starts with its two
-input transistors and the two level-shifter input gates on the same nodes (dummies, or the real
-pair on T3 and TB3), and their gates rise into the ring on metal 3. The other blocks (the enable
-and reset drivers, the level shifter and toggle stage 0) are rows of NMOS and PMOS that face one
-metal-2 channel, with a metal-3 column for every net that leaves the block and a bus above and
-below the core.
+row of PMOS in columns. In every stage the Q half and the QB half keep their driver, reset and
+keeper columns side by side, with the two keepers in the middle, so that each output spans four
+columns. The eight node lines run in the gap between the two rows and are all of one length. The
+four comparators are identical and sit in one row under the ring, the outer two mirrored so that
+every input group faces the middle. Each comparator block starts with its two input transistors
+and the two level-shifter input gates on the same nodes (dummies, or the real pair on T3 and
+TB3), and their gates rise into the ring on metal 3. The other blocks (the enable and reset
+drivers, the level shifter and toggle stage 0) are rows of NMOS and PMOS that face one metal-2
+channel, with a metal-3 column for every net that leaves the block and a bus above and below the
+core.
+
+The comparator row is wider than the ring, so the ring has empty margins at both ends, over which
+four of the node lines end. These margins are filled with grounded metal-1 straps under the node
+lines. A line over a margin then crosses as many straps as a line over the stages, and the eight
+node loads stay within 2% of each other. Without the straps the nodes of the two skip links
+(T0, TB0, T2, TB2) carried about 1 fF more than the rest.
+
+The extracted wiring is about 12 fF on each ring node, where the first sizing assumed 2 fF. The
+ring's drivers are sized for that load (2.1 um NMOS, 4.2 um PMOS, 112 ps stage delay at tt), and
+the comparators' input pair is at minimum width, because the keepers bring the ring nodes to the
+rails before LATCH rises. With regenerated inputs a comparator then decides in about 0.5 ns at
+ss_cold (VDDRO 1.5 V), well inside the 10 ns before the assembler's synchroniser samples LATCH.
 
 | figure | value | command, corner |
 |---|---|---|
-| DRC (KLayout and Magic), LVS, PEX | pass | `signoff run signoff/core.toml` |
-| core area | 8086 um2 | `signoff run signoff/core.toml` |
-| LSB of the core alone (lsb, limit 150 ps) | 148.5 ps | tt |
-| | 177.1 ps | ss_hot |
-| | 169.7 ps | ss_cold |
-| | 127.9 ps | ff_cold |
-| load of each ring node | 30.1 to 31.7 fF, spread 5.2% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice` |
-| wiring on each ring node | 10.7 to 12.4 fF | extracted capacitors in `build/extracted/core.spice` |
+| DRC (KLayout and Magic), LVS, PEX | pass | `signoff run -j 1 signoff/core.toml` |
+| core area | 8438 um2 | `signoff run -j 1 signoff/core.toml` |
+| LSB of the core alone (lsb, limit 150 ps, goal 135 ps) | 111.5 ps | tt |
+| | 131.3 ps | ss_hot |
+| | 127.0 ps | ss_cold |
+| | 94.9 ps | ff_cold |
+| load of each ring node | 31.5 to 32.0 fF, spread 1.8% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice` |
+| wiring on each ring node | 11.9 to 12.4 fF | extracted capacitors in `build/extracted/core.spice` |
 
-The LSB row is missed at ss_hot and ss_cold and stays open. The same extracted netlist with its
-wiring capacitors removed gives 102 ps at ss_hot, so the drawn wiring, not the devices, costs the
-difference, while the ring was sized for 2 fF of wiring a node. The node balance test fails too.
+`signoff/core.toml` holds the design target of 135 ps for the LSB as a goal. The planted
+comparator fault (an input pair ten times too wide) gives 144.8 ps at ss_hot, so it fails
+the goal but not the 150 ps row, and stays open.
 
 ## Set-up
 
