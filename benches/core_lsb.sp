@@ -39,7 +39,7 @@ xload_qb1 qb1 0 0 vbench vbench load_qb1 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vddro) v(xdut.t0) v(ck0) v(q1)
+save v(vddro) i(vddro) v(xdut.t0) v(ck0) v(q1)
 tran 10p 88n 0 1n
 
 * ring period over 20 periods, from the second rise of T0
@@ -49,5 +49,11 @@ meas tran rise_second when v(xdut.t0)=$&halfro rise=2
 meas tran rise_last when v(xdut.t0)=$&halfro rise=22
 let lsb_ps = (rise_last - rise_second) / 160 * 1e12
 print lsb_ps
+
+* ring rail power over the same 20 periods
+let ring_power = -v(vddro) * i(vddro)
+meas tran ring_power_mean avg ring_power from=$&rise_second to=$&rise_last
+let vddro_mw = ring_power_mean * 1e3
+print vddro_mw
 .endc
 .end

@@ -5,16 +5,16 @@
 .subckt ring_stage A AB Q QB EN ENB RST RSTB VDDRO VSS
 
 * gated inverter A to Q
-XN1 Q A NQ VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ sets the 112 ps stage delay at tt with the drawn node load of about 32 fF
-XN2 NQ EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XN1, at the rail so the node sees no enable junction
-XP1 Q A PQ VDDRO sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ twice XN1 for equal rise and fall
-XP2 PQ ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=4.9 l=0.18 ad=1.421 as=1.421 pd=10.38 ps=10.38 $ long L cuts idle leakage, wider to keep XP1's drive
+XN1 Q A NQ VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ sets the 111 ps stage delay at tt with the drawn node load of about 29 fF
+XN2 NQ EN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ twice XN1, off the node, so its width speeds the stack without loading the ring
+XP1 Q A PQ VDDRO sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ twice XN1 for equal rise and fall
+XP2 PQ ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=5.6 l=0.18 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ long L cuts idle leakage, 1.75 times XP1 for the stack's drive, off the node as XN2
 
 * gated inverter AB to QB
-XN3 QB AB NQB VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XN1
-XN4 NQB EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XN2
-XP3 QB AB PQB VDDRO sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XP1
-XP4 PQB ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=4.9 l=0.18 ad=1.421 as=1.421 pd=10.38 ps=10.38 $ as XP2
+XN3 QB AB NQB VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as XN1
+XN4 NQB EN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as XN2
+XP3 QB AB PQB VDDRO sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as XP1
+XP4 PQB ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=5.6 l=0.18 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as XP2
 
 * keeper
 XK1 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak against the drivers while running
@@ -54,18 +54,18 @@ XE8 Y SBD VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=
 * EN branch
 XE9 XA X VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same input as XE15 so X and Y are loaded alike
 XE10 XA X VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XE16, off when idle so L 0.18
-XE11 XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak into XE13 and XE14, sets the EN delay
-XE12 XB XA VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ three times XE11
-XE13 EN XB VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ eight 2.1 um gates, edge close to a ring node's
-XE14 EN XB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ three times XE13, off when idle so L 0.18
+XE11 XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak into XE13 and XE14, sets the EN delay
+XE12 XB XA VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three times XE11
+XE13 EN XB VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ eight 3.2 um gates, edge close to a ring node's
+XE14 EN XB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three times XE13, off when idle so L 0.18
 
 * ENB branch
 XE15 YA Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XE9
 XE16 YA Y VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ width as XE10, on when idle so L 0.15
 XE17 YB YA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of three into XE19 and XE20
 XE18 YB YA VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times XE17, off when idle
-XE19 ENB YB VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ eight 4.9 um PMOS gates, heavier than EN's load
-XE20 ENB YB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2.5 times XE19, on when idle
+XE19 ENB YB VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ eight 5.6 um PMOS gates, heavier than EN's load
+XE20 ENB YB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2.5 times XE19, on when idle
 
 * reset input
 XI1 RSTB R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset is slow, minimum

@@ -80,25 +80,29 @@ node loads stay within 2% of each other. Without the straps the nodes of the two
 (T0, TB0, T2, TB2) carried about 1 fF more than the rest.
 
 The extracted wiring is about 12 fF on each ring node, where the first sizing assumed 2 fF. The
-ring's drivers are sized for that load (2.1 um NMOS, 4.2 um PMOS, 112 ps stage delay at tt), and
-the comparators' input pair is at minimum width, because the keepers bring the ring nodes to the
-rails before LATCH rises. With regenerated inputs a comparator then decides in about 0.5 ns at
-ss_cold (VDDRO 1.5 V), well inside the 10 ns before the assembler's synchroniser samples LATCH.
+ring is sized for that load with narrow input devices (1.6 um NMOS, 3.2 um PMOS) over enable
+devices twice as wide, because the enable devices are off the nodes and their width speeds the
+stack without loading the ring. The comparators' input pair is at minimum width, because the
+keepers bring the ring nodes to the rails before LATCH rises. With regenerated inputs a
+comparator then decides in about 0.5 ns at ss_cold with VDDRO at 1.5 V (ngspice on the core lsb
+deck with LATCH-to-decision measures added), well inside the 10 ns before the assembler's
+synchroniser samples LATCH.
 
 | figure | value | command, corner |
 |---|---|---|
-| DRC (KLayout and Magic), LVS, PEX | pass | `signoff run -j 1 signoff/core.toml` |
-| core area | 8438 um2 | `signoff run -j 1 signoff/core.toml` |
-| LSB of the core alone (lsb, limit 150 ps, goal 135 ps) | 111.5 ps | tt |
-| | 131.3 ps | ss_hot |
-| | 127.0 ps | ss_cold |
-| | 94.9 ps | ff_cold |
-| load of each ring node | 31.5 to 32.0 fF, spread 1.8% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice` |
-| wiring on each ring node | 11.9 to 12.4 fF | extracted capacitors in `build/extracted/core.spice` |
+| DRC (KLayout and Magic), LVS, PEX | pass | `signoff run -j 2 signoff/core.toml` |
+| core area | 9013 um2 | `signoff run -j 2 signoff/core.toml` |
+| LSB of the core alone (lsb, limit 150 ps, goal 135 ps) | 111.2 ps | tt |
+| | 129.5 ps | ss_hot |
+| | 126.5 ps | ss_cold |
+| | 96.2 ps | ff_cold |
+| VDDRO power of the core alone while the ring runs | 0.99 mW | tt, printed by the same lsb runs |
+| load of each ring node | 28.6 to 29.1 fF, spread 1.8% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice` |
+| wiring on each ring node | 12.2 to 12.7 fF | extracted capacitors in `build/extracted/core.spice` |
 
 `signoff/core.toml` holds the design target of 135 ps for the LSB as a goal. The planted
-comparator fault (an input pair ten times too wide) gives 144.8 ps at ss_hot, so it fails
-the goal but not the 150 ps row, and stays open.
+comparator fault (an input pair ten times too wide) gives 144.5 ps at ss_hot, so it fails the
+goal but not the 150 ps row, and stays open.
 
 ## Set-up
 
