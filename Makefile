@@ -9,7 +9,7 @@ TEMP ?=
 corner_of = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter $(1),ss),ss_hot),$(if $(filter $(1),ff),ff_cold),$(error unknown CORNER $(1)))
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup build tables sim sweep corners test clean
+.PHONY: setup build tables sim sweep layout corners test clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -41,12 +41,18 @@ sweep: setup build
 corners: setup build
 	$(PYTHON) -m levelstamp.corners --jobs 3
 
-test: setup build
+# The drawing writes build/layout/core.gds and extracts it to build/extracted/core.spice
+layout: setup
+	$(PYTHON) layout/core.py
+
+test: setup build layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) | tee build/signoff.log
+	signoff run signoff/core.toml | tee build/signoff_core.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -qv "SIGNOFF FAIL\|SIGNOFF ERROR"
+	@tail -n 1 build/signoff_core.log | grep -qv "SIGNOFF FAIL\|SIGNOFF ERROR"
 
 clean:
 	rm -rf build
