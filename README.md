@@ -50,9 +50,15 @@ that the trigger converts is about 0.5 ns, because the stop flip-flop is armed a
 SPKN falls. A recorded stop sweep at ff_cold is in `results/sweep_ff_cold.csv`.
 
 Since the core is drawn, `signoff/levelstamp.toml` simulates it as extracted. The channel's LSB
-is then 142.6 ps at tt and 166.1 ps at ss_hot, and its active power at tt 1.56 mW
-(`signoff sim signoff/levelstamp.toml lsb --corner tt`, the same at ss_hot, and `... power
---corner tt`). The other rows and corners have not been rerun with the drawn core.
+is then 107.5 ps at tt, 124.8 ps at ss_hot, 123.4 ps at ss_cold and 93.3 ps at ff_cold
+(`signoff sim signoff/levelstamp.toml lsb --corner CORNER`). Its active power at tt is 1.38 mW,
+of which VDDRO carries 0.99 mW and VDD 0.39 mW (`signoff sim signoff/levelstamp.toml power
+--corner tt`), and its idle current at ff, 85 C and 1.98 V is 0.31 uA with no held bit changed
+(`signoff sim signoff/levelstamp.toml idle --corner ff_cold`). The conversion fails with the
+resized ring: `signoff sim signoff/levelstamp.toml convert --corner tt` reads an error of 168 LSB,
+because the level shifter cannot follow a ring period of 0.89 ns and toggle stage 0 misses most
+periods (see `signoff/pending`). The other rows and corners have not been rerun with the drawn
+core.
 
 ## Core layout
 
@@ -92,11 +98,11 @@ synchroniser samples LATCH.
 |---|---|---|
 | DRC (KLayout and Magic), LVS, PEX | pass | `signoff run -j 2 signoff/core.toml` |
 | core area | 9013 um2 | `signoff run -j 2 signoff/core.toml` |
-| LSB of the core alone (lsb, limit 150 ps, goal 135 ps) | 111.2 ps | tt |
-| | 129.5 ps | ss_hot |
-| | 126.5 ps | ss_cold |
-| | 96.2 ps | ff_cold |
-| VDDRO power of the core alone while the ring runs | 0.99 mW | tt, printed by the same lsb runs |
+| LSB of the core alone (lsb, limit 150 ps, goal 135 ps) | 111.2 ps | tt, same run |
+| | 129.5 ps | ss_hot, same run |
+| | 126.5 ps | ss_cold, same run |
+| | 96.2 ps | ff_cold, same run |
+| VDDRO power of the core alone while the ring runs | 0.99 mW | tt, printed by the same run |
 | load of each ring node | 28.6 to 29.1 fF, spread 1.8% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice` |
 | wiring on each ring node | 12.2 to 12.7 fF | extracted capacitors in `build/extracted/core.spice` |
 
