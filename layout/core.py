@@ -107,7 +107,8 @@ def block_of(device):
     if compare:
         return f"compare{compare.group(1)}"
     inputs = {"xdummy0": 0, "xdummyb0": 0, "xdummy1": 1, "xdummyb1": 1, "xdummy2": 2, "xdummyb2": 2,
-              "xshift_XM1": 3, "xshift_XM2": 3}
+              "xshift_XM1": 3, "xshift_XM2": 3, "xshift_XM3": 3, "xshift_XM4": 3,
+              "xshift_XM5": 3, "xshift_XM6": 3}
     if name in inputs:
         return f"compare{inputs[name]}"
     if name.startswith("xshift_"):
@@ -814,9 +815,13 @@ def build():
         xs = [x for x, _ in sense(places)]
         return max(0.0, 1.0 - min(xs)), max(0.0, max(xs) - (2 * middle - 1.0))
 
-    # mirror the stages and order the comparators so that the longest node is as short as it gets
+    # mirror the stages and order the comparators so that the longest node is as short as it gets.
+    # The shifter's input pair sits in comparator 3 and the rest of it in the shifter block to the
+    # right of the row, so comparator 3 takes the last slot and SET and RESET stay short.
     choices = []
     for slots in itertools.permutations(range(4)):
+        if slots[-1] != 3:
+            continue
         places = compare_places(slots)
         for code in range(16):
             mirrored = [bool(code >> tile & 1) for tile in range(4)]

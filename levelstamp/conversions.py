@@ -25,7 +25,8 @@ CLOCK_PERIOD = 0.5e-9
 STOP_WIDTH = 1e-9
 FORK_LEAD = 100e-12
 FORK_MARGIN = 20e-12
-BISECTIONS = 5
+BISECTIONS = 7
+REACH = 4
 
 # The first pass stops FIRST_STOP after the photon and maps MAPPED rises of T0, enough at the
 # slowest ring (about 1.2 ns a period); later transitions are extrapolated by whole periods, and
@@ -194,12 +195,12 @@ def long_lsb(pairs):
 
 
 def find_edge(channel, estimate, lsb, code):
-    """The stop interval at which the channel starts to read code, bisected within an LSB of the estimate.
+    """The stop interval at which the channel starts to read code, bisected within REACH LSB of the estimate.
 
-    The ring map takes its freeze delay from the ring's start, which can put an edge up to half an
-    LSB off, so every stop is placed from a bisected edge. The shared run must be paused before
-    the window."""
-    low, high = estimate - lsb, estimate + lsb
+    The ring map takes its freeze delay from the ring's start, and the ring stops faster than it
+    starts, which puts an edge up to about two LSB off, so every stop is placed from a bisected
+    edge. The shared run must be paused before the window."""
+    low, high = estimate - REACH * lsb, estimate + REACH * lsb
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
         found = channel.convert(middle, advance=False)[0]
@@ -213,11 +214,11 @@ def run_pair(channel, ring, setup):
     pairs = setup.get("long_periods") or math.floor(setup["long_time"] / ring.period)
     reference, long, lsb = setup["reference"], 8 * pairs + 6, ring.lsb
     estimates = [ring.stop_for(reference), ring.stop_for(long)]
-    end = PHOTON + estimates[1] + 2 * lsb + LATCH_WAIT + 6 * CLOCK_PERIOD
-    channel.run(end, pause=PHOTON + estimates[0] - 1.5 * lsb - FORK_LEAD)
+    end = PHOTON + estimates[1] + (REACH + 1) * lsb + LATCH_WAIT + 6 * CLOCK_PERIOD
+    channel.run(end, pause=PHOTON + estimates[0] - (REACH + 0.5) * lsb - FORK_LEAD)
     results = []
     for number, estimate, extra in [(reference, estimates[0], None), (long, estimates[1], long_lsb(pairs))]:
-        channel.simulator.pause_after(PHOTON + estimate - 1.5 * lsb - FORK_LEAD)
+        channel.simulator.pause_after(PHOTON + estimate - (REACH + 0.5) * lsb - FORK_LEAD)
         centre = find_edge(channel, estimate, lsb, number) + lsb / 2
         results.append(channel.convert(centre, extra))
     (code_reference, photon, stop), (code_long, photon_long, stop_long, long_lsb_found) = results
@@ -235,8 +236,8 @@ def run_sweep(channel, ring, setup, folder):
     """Stops in LSB/8 steps from half an LSB before the bisected edge of code `first`."""
     estimate, lsb = ring.stop_for(setup["first"]), ring.lsb
     step, count = lsb / 8, 8 * setup["bins"]
-    end = PHOTON + estimate + lsb + (count + 8) * step + LATCH_WAIT + 6 * CLOCK_PERIOD
-    channel.run(end, pause=PHOTON + estimate - 1.5 * lsb - FORK_LEAD)
+    end = PHOTON + estimate + REACH * lsb + (count + 8) * step + LATCH_WAIT + 6 * CLOCK_PERIOD
+    channel.run(end, pause=PHOTON + estimate - (REACH + 0.5) * lsb - FORK_LEAD)
     edge = find_edge(channel, estimate, lsb, setup["first"])
     start = float(f"{edge - lsb / 2:.9e}")
     step = float(f"{step:.9e}")

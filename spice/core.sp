@@ -13,13 +13,13 @@ xcompare3 T3 TB3 LATCH PH3 VDD VSS comparator
 * level shifter on the last stage
 xshift T3 TB3 CK0 VDD VSS levelshift
 
-* dummy level-shifter inputs, same device as the shifter's input pair
-xdummy0 VSS T0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy1 VSS T1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy2 VSS T2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummyb0 VSS TB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummyb1 VSS TB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummyb2 VSS TB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dummy level-shifter inputs, the same device as the shifter's input pair
+xdummy0 VSS T0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xdummy1 VSS T1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xdummy2 VSS T2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xdummyb0 VSS TB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xdummyb1 VSS TB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xdummyb2 VSS TB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * counter stage 0
 xtoggle0 CK0 RB Q0 QB0 VDD VSS toggle

@@ -6,17 +6,17 @@
 * 85 C, which would both drain the dynamic nodes and spend the idle current budget.
 
 * first stage, N1 = not N3 while CK is low
-XM1 P1 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair must raise N1 in a 180 ps CK low phase at ss_hot (360 ps period), where 1.5 um misses counts
-XM2 N1 CK P1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM1, clocked device next to N1
+XM1 P1 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.9 l=0.18 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ stacked pair must raise N1 inside the short CK low phase
+XM2 N1 CK P1 VDD sky130_fd_pr__pfet_01v8 w=2.9 l=0.18 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ as XM1, clocked device next to N1
 XM3 N1 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unclocked, N1 may fall late in the CK high phase
 
 * second stage, precharged while CK is low
-XM4 N2 CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N2 must be high before CK rises, light CK load
+XM4 N2 CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ N2 must be high before CK rises
 XM5 N2 N1 F2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharge of N2 starts the rising edge of N3
 XM6 F2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM5
 
 * third stage
-XM7 N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ N3 and N3B must settle before CK falls, N3 carries XM1's gate
+XM7 N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ N3 and N3B must settle before CK falls
 XM8 N3 CK F3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falling N3 has the whole CK high phase
 XM9 F3 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM8
 
@@ -51,8 +51,8 @@ XM26 N2B RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * outputs
 XM27 N3B N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on N3
 XM28 N3B N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XM29 Q N3B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ assembler input and XM31's gate only
-XM30 Q N3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of XM29
-XM31 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ next stage's CK at half the clock rate, about 10 fF
+XM29 Q N3B VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 5 fF output load and XM31's gate
+XM30 Q N3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half of XM29
+XM31 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ next stage's CK at half the clock rate
 XM32 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ half of XM31
 .ends
