@@ -190,10 +190,11 @@ Third review
      - A counter row at the real ring rate cannot see the miscount that mismatch caused at a
        240 ps period.
      - moderate
-     - The shifter's first buffer inverter is 0.84/0.84 um and its buffer has two stages, which
-       raises the shortest CK0 phase at a 440 ps input period from 160.8 to 194.4 ps at ss_hot.
-       The counter bench at 440 ps did not miscount on the minimum-size buffer either, in 20
-       samples at ff_cold and ss_hot, so the bench does not show the old miscount.
+     - The counter row drives the shifter and toggle stage 0 at 1.2 times the fastest ring's rate.
+       On the schematic the minimum-size first buffer inverter did not miscount there in 20
+       samples at ff_cold or ss_hot (shortest CK0 phase 160.8 ps at ss_hot), so the bench does not
+       show the old miscount. The first inverter is now 1.2/1.2 um in a two-stage buffer, sized
+       with the rest of the shifter for its drawn wiring.
      - ``counter_miscounts`` row, 20 samples at ff_cold and ss_hot, with the shortest CK0 phase
        printed as the margin.
    * - 16

@@ -168,6 +168,56 @@ Counter miscount not reproduced at the real rate
    inverter gave no miscount in 20 samples at ff_cold or ss_hot. Its shortest CK0 phase was
    160.8 ps at ss_hot against 194.4 ps with the wider buffer now in the shifter.
 
+Drawn core
+----------
+
+Node wiring six times the estimate
+   The first drawing gave every net its own track and ran buses across the whole core, which
+   put 45 to 60 fF on each ring node and a 3.5 ns period at tt. A stage tile of NMOS and PMOS
+   columns with the eight node lines between the rows, and the comparators beneath with their
+   inputs rising straight up, brought it to 10.7 to 12.4 fF. Even so each node carries about
+   12 fF of wiring where the schematic assumed 2 fF (about 0.08 fF per um for a lone metal-2 line
+   and 0.2 fF per um in the bundle), so the core read 177 ps at ss_hot against 150. The ring
+   drivers are now sized for that load (1.6 um NMOS and 3.2 um PMOS inputs over enable devices
+   twice as wide), and the comparators' input pair is at minimum width, because the keepers
+   bring the nodes to the rails before LATCH rises.
+
+Node lines spaced or moved
+   A node-line pitch of 0.8 or 1.1 um raised each node's load by 1 to 2.2 fF (more substrate and
+   strap capacitance), and a pitch of 0.3 to 0.4 um saved under 0.2 fF while spreading the loads.
+   Lines over the PMOS row added 2 fF a node, and lines that shared a track saved 0.25 fF but
+   spread the loads to 6%. None was taken.
+
+Skip-link nodes heavier
+   The comparator row is wider than the ring, so four node lines ended over bare margins and
+   crossed fewer straps, which left the nodes of the two skip links about 1 fF heavier and the
+   spread at 4.5 to 7.9% over ten line orders. Grounded metal-1 straps fill the margins, and the
+   eight nodes are within 2%.
+
+Enable devices too wide
+   Enable devices three times the input width slowed ENB, so at ff_cold EN rose 19 to 46 ps
+   before ENB fell and the stop skew grew from 8 to 43 ps. The enable devices are twice the input
+   width.
+
+DRC and LVS slips in the drawing
+   Same-net notches, overlapping vias, gate contacts too close to supply strips and a series-node
+   jumper that ran into the next strap failed DRC or shorted in LVS. Columns whose NMOS and PMOS
+   differ in length keep their drain on the left, so the contacts stay enclosed.
+
+Counter lost every count in the drawn core
+   With the drawn core the channel read 168 LSB off at tt. The shifter's input pair sat with
+   comparator 3 and its cross-coupled pair in a block of its own at the end of the row, so SET and
+   RESET ran along the bus under the comparators with 20 fF each and 7.2 fF between them, swung
+   only to 1.24 and 1.36 V, and CK0 reached 0.5 V. The narrowed toggle stage then failed too
+   (its N3 reached 1.05 V). The shifter's cross-coupled pair and first inverter now sit beside its
+   inputs, which brings RESET to 7.4 fF and SET to 10.3 fF, the shifter is sized for the drawn
+   wiring (2.2 um inputs, with the six dummies, 2.6 um cross-coupled PMOS, a 3.6/1.2 um output
+   stage), and the toggle stage has its first sizes back.
+
+Planted keeper slip stalled the ring
+   A ring keeper drawn ten times too wide stops the ring, so the lsb row gives no figure and the
+   slip is no catch. The circuit slip is a comparator input pair ten times too wide.
+
 Integration
 -----------
 
@@ -187,11 +237,12 @@ Codes out of order from step control
    stop edge (the simulator is forked there), so all of them share one history up to the stop,
    and the sweep and carry read no bubble at tt, ss_hot and ff_cold at the default tolerance.
 
-Stops placed half an LSB off
-   The first pass estimates where a stop freezes the ring from the ring's start, which puts the
-   sweep's first bin edge up to about 0.6 LSB away from where it lies (seven steps of the first
-   code in place of four at tt, nine at ff_cold). The sweep and carry benches now bisect the edge
-   within an LSB either side of the estimate in five conversions and start half an LSB before it.
+Stops placed off their bins
+   The first pass estimates where a stop freezes the ring from the ring's start, which put the
+   sweep's first bin edge about 0.4 LSB away from where it lies on the schematic (seven steps of
+   the first code in place of four at tt) and 2.5 LSB away with the drawn core, whose ring starts
+   more slowly than it stops. Every bench now bisects each edge it needs within 4 LSB of the
+   estimate in seven conversions, and places its stops from the edge found.
 
 Conversion benches too slow
    A stop sweep took 28 to 34 minutes at one corner. Restarting each conversion from reset

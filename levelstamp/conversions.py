@@ -29,9 +29,9 @@ BISECTIONS = 7
 REACH = 4
 
 # The first pass stops FIRST_STOP after the photon and maps MAPPED rises of T0, enough at the
-# slowest ring (about 1.2 ns a period); later transitions are extrapolated by whole periods, and
+# slowest ring (about 1.7 ns a period at ss_cold); later transitions are extrapolated by whole periods, and
 # the bisection of every edge takes up what that misses.
-FIRST_STOP = 12e-9
+FIRST_STOP = 20e-9
 MAPPED = 8
 
 BENCHES = {

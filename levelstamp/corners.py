@@ -73,11 +73,11 @@ def read_values(path, bounds):
 
 def simulate(corner, out):
     """Run the benches at one crossed corner; True when signoff ran them."""
-    command = ["signoff", "sim", CONFIG, *CROSSINGS[corner], "--corner", corner, "--samples", "1", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, *CROSSINGS[corner], "--corner", corner, "--samples", "2", "--out", str(out)]
     print(f"corners: {' '.join(command)}", flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
-    (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
-    (out / "sim.log").write_text(done.stdout + done.stderr)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.with_suffix(".log").write_text(done.stdout + done.stderr)
     return done.returncode == 0
 
 
@@ -92,7 +92,7 @@ def table(results):
 
 
 def write(results, out):
-    command = f"signoff sim {CONFIG} BENCHES --corner NAME --samples 1"
+    command = f"signoff sim {CONFIG} BENCHES --corner NAME --samples 2"
     header = [f".. Written by `make corners` (python3 -m levelstamp.corners) from {command},",
               "   one run a corner.", ""]
     Path(out).write_text("\n".join(header) + table(results) + "\n")
@@ -112,7 +112,7 @@ def main(argv=None):
     for corner in CROSSINGS:
         try:
             if not ran[corner]:
-                raise MeasurementError(f"signoff sim failed, see {build / corner / 'sim.log'}")
+                raise MeasurementError(f"signoff sim failed, see {build / corner}.log")
             results[corner] = read_values(build / corner / "spec" / "values.csv", bounds)
         except MeasurementError as error:
             failed.append(f"{corner}: {error}")
