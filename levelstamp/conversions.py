@@ -29,8 +29,8 @@ BISECTIONS = 7
 REACH = 4
 
 # The first pass stops FIRST_STOP after the photon and maps MAPPED rises of T0, enough at the
-# slowest ring (about 1.7 ns a period at ss_cold); later transitions are extrapolated by whole periods, and
-# the bisection of every edge takes up what that misses.
+# slowest ring (about 1.7 ns a period at ss_cold). Later transitions are extrapolated by whole
+# periods, and the bisection of every edge takes up what that misses.
 FIRST_STOP = 20e-9
 MAPPED = 8
 
