@@ -15,11 +15,12 @@ def find_run(folder):
     return found[0].parent
 
 
-def write(run, out, corner):
+def write(run, out, corner, source=None):
     lsb, conversions = post.read_run(run)
     widths = measure.dnl(conversions, lsb)
-    lines = [f"# written by `make sweep CORNER={corner}` (python3 -m levelstamp.record) from signoff sim,"
-             " schematic netlists with estimated wire loads",
+    source = source or f"make sweep CORNER={corner}"
+    lines = [f"# written by python3 -m levelstamp.record from the sweep run of `{source}` at {corner},"
+             " the core extracted and the rest of the channel on the schematic",
              f"# lsb_ps {lsb * 1e12:.3f}, worst |DNL| {measure.worst_dnl(conversions, lsb):.3f} LSB,"
              f" bubbles {measure.bubbles(conversions)}",
              "index,interval_ps,code,dnl_lsb"]
@@ -35,11 +36,12 @@ def main(argv=None):
     parser.add_argument("folder", help="output folder of the signoff sim run")
     parser.add_argument("out", help="CSV file to write")
     parser.add_argument("--corner", default="", help="corner named in the header")
+    parser.add_argument("--source", default=None, help="command that made the run (default: make sweep)")
     args = parser.parse_args(argv)
     try:
         run = find_run(args.folder)
         print(f"record: reading {run}")
-        write(run, Path(args.out), args.corner or Path(args.out).stem.removeprefix("sweep_"))
+        write(run, Path(args.out), args.corner or Path(args.out).stem.removeprefix("sweep_"), args.source)
     except measure.MeasurementError as error:
         print(f"record: {error}", file=sys.stderr)
         return 1

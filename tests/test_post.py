@@ -87,7 +87,7 @@ def test_record_writes_widths(tmp_path):
     out = tmp_path / "sweep_tt.csv"
     assert record.main([str(tmp_path), str(out), "--corner", "tt"]) == 0
     lines = out.read_text().splitlines()
-    assert lines[0].startswith("# written by `make sweep CORNER=tt`")
+    assert "`make sweep CORNER=tt`" in lines[0]
     assert "worst |DNL| 0.125 LSB" in lines[1]
     assert lines[2] == "index,interval_ps,code,dnl_lsb"
     assert len(lines) == 3 + 72
