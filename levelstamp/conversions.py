@@ -17,10 +17,12 @@ from .ngspice import SimulationError, Simulator
 ROOT = Path(__file__).resolve().parent.parent
 
 # Bench timing in seconds. R falls and WINDOW rises at RESET, the photon fires at PHOTON, and the
-# assembler's clock gate opens LATCH_WAIT after each stop.
+# assembler's clock gate opens LATCH_WAIT after each stop. The assembler's synchroniser captures
+# at the earliest two periods of its 100 MHz clock after LATCH, so the counter's ripple after a
+# late last CK0 edge has that long to settle, and the bench gives it that long too.
 RESET = 1e-9
 PHOTON = 2e-9
-LATCH_WAIT = 2.5e-9
+LATCH_WAIT = 22e-9
 CLOCK_PERIOD = 0.5e-9
 STOP_WIDTH = 1e-9
 FORK_LEAD = 100e-12
