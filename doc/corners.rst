@@ -27,7 +27,7 @@ every run:
 
 A new process or passive corner would run every locked row there, so the process skews (sf, fs)
 and the passives against the transistors are corners of ``corners/crossed.toml`` instead, which
-includes the channel's configuration. ``make corners`` runs the lsb bench (ring) and the convert bench
+holds the channel's lsb, convert and counter benches with their rows and the drawn core. ``make corners`` runs the lsb bench (ring) and the convert bench
 (quench, trigger, comparators and counter in a whole conversion) at each of them, and the counter
 bench (level shifter and toggle stage 0, two mismatch samples) where VDDRO is 1.98 V. The counter
 bench drives the shifter at 1.2 times the rate of the fastest ring, which a ring on a 1.5 V VDDRO

@@ -129,8 +129,10 @@ Second review
        stall together near mid-rail. The held-high node then only sags (to 1.0 V at ff_cold,
        with the inputs 5% of VDDRO apart against the held state) and the single output buffer
        does not pulse, so no extra latch is fitted.
-     - The ``stall`` bench (no row, run with ``signoff sim``) holds both states at every corner,
-       and the ``carry`` bench runs across both T3 edges at every corner. A bisection of the stop time onto
+     - The ``stall`` bench (no row, run with ``signoff sim``) held both states at every corner
+       with 1/1.2 um input and cross-coupled devices; it has not been run since they became
+       2.2/2.6 um (listed as shifter-stall-hold). The ``carry`` bench runs across both T3 edges
+       at every corner. A bisection of the stop time onto
        both T3 decision points in the ``carry`` bench is pending.
    * - S3
      - A Q7 wrap just before the stop reaches the assembler after LATCH, so the last wrap is lost
