@@ -24,6 +24,11 @@ RESET = 1e-9
 PHOTON = 2e-9
 LATCH_WAIT = 22e-9
 CLOCK_PERIOD = 0.5e-9
+
+# The code is read SAMPLE_AFTER the clock gate opens. The gate's input bridge can see its edge up
+# to a maximum step (1 ns) late while the channel stands still, and the capture needs three
+# clock edges, so the read waits twelve periods.
+SAMPLE_AFTER = 12 * CLOCK_PERIOD
 STOP_WIDTH = 1e-9
 FORK_LEAD = 100e-12
 FORK_MARGIN = 20e-12
@@ -176,7 +181,7 @@ class Channel:
 
         def work(simulator):
             self.place(stop, stop + LATCH_WAIT)
-            simulator.pause_after(stop + LATCH_WAIT + 4.5 * CLOCK_PERIOD)
+            simulator.pause_after(stop + LATCH_WAIT + SAMPLE_AFTER)
             time, probe = simulator.vector("time"), self.probes()
             half = probe["vdd"][0] / 2
             photon = first(crossings(time, probe["xdut.spkn"], half, False), "fall of SPKN")
@@ -216,7 +221,7 @@ def run_pair(channel, ring, setup):
     pairs = setup.get("long_periods") or math.floor(setup["long_time"] / ring.period)
     reference, long, lsb = setup["reference"], 8 * pairs + 6, ring.lsb
     estimates = [ring.stop_for(reference), ring.stop_for(long)]
-    end = PHOTON + estimates[1] + (REACH + 1) * lsb + LATCH_WAIT + 6 * CLOCK_PERIOD
+    end = PHOTON + estimates[1] + (REACH + 1) * lsb + LATCH_WAIT + SAMPLE_AFTER + 1e-9
     channel.run(end, pause=PHOTON + estimates[0] - (REACH + 0.5) * lsb - FORK_LEAD)
     results = []
     for number, estimate, extra in [(reference, estimates[0], None), (long, estimates[1], long_lsb(pairs))]:
@@ -238,7 +243,7 @@ def run_sweep(channel, ring, setup, folder):
     """Stops in LSB/8 steps from half an LSB before the bisected edge of code `first`."""
     estimate, lsb = ring.stop_for(setup["first"]), ring.lsb
     step, count = lsb / 8, 8 * setup["bins"]
-    end = PHOTON + estimate + REACH * lsb + (count + 8) * step + LATCH_WAIT + 6 * CLOCK_PERIOD
+    end = PHOTON + estimate + REACH * lsb + (count + 8) * step + LATCH_WAIT + SAMPLE_AFTER + 1e-9
     channel.run(end, pause=PHOTON + estimate - (REACH + 0.5) * lsb - FORK_LEAD)
     edge = find_edge(channel, estimate, lsb, setup["first"])
     start = float(f"{edge - lsb / 2:.9e}")
