@@ -26,12 +26,13 @@ let start_replica_last_mv = (rail - start_replica_last) * 1000
 let stop_replica_last_mv = (rail - stop_replica_last) * 1000
 print start_replica_first_mv stop_replica_first_mv start_replica_last_mv stop_replica_last_mv
 
-* the ring's own LSB over periods 2 to 82, which ss_cold still reaches before the stop
+* the ring's own LSB over periods 2 to 62, which the drawn ring at ss_cold (about 1.65 ns a
+* period) still reaches before the stop
 meas tran railro find v(vddro) at=1n
 let halfro = railro / 2
 meas tran rise_second when v(xdut.xcore.t0)=$&halfro rise=2
-meas tran rise_last when v(xdut.xcore.t0)=$&halfro rise=82
-let lsb = (rise_last - rise_second) / 640
+meas tran rise_last when v(xdut.xcore.t0)=$&halfro rise=62
+let lsb = (rise_last - rise_second) / 480
 
 * code of the 16 periods against 16 T_STOP over the LSB
 let code = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10)

@@ -73,7 +73,7 @@ def read_values(path, bounds):
 
 def simulate(corner, out):
     """Run the benches at one crossed corner; True when signoff ran them."""
-    command = ["signoff", "sim", CONFIG, *CROSSINGS[corner], "--corner", corner, "--samples", "2", "-j", "2", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, *CROSSINGS[corner], "--corner", corner, "--samples", "2", "-j", "1", "--out", str(out)]
     print(f"corners: {' '.join(command)}", flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -91,11 +91,13 @@ def table(results):
     return "\n".join(lines)
 
 
-def write(results, out):
+def write(results, out, failed=()):
+    """The table, then a line for each corner that gave no figures."""
     command = f"signoff sim {CONFIG} BENCHES --corner NAME --samples 2"
     header = [f".. Written by `make corners` (python3 -m levelstamp.corners) from {command},",
-              "   one run a corner.", ""]
-    Path(out).write_text("\n".join(header) + table(results) + "\n")
+              "   one run a corner.", "", ""]
+    missing = [f"No figures from {line}." for line in failed]
+    Path(out).write_text("\n".join(header) + table(results) + "\n" + "".join(f"\n{line}\n" for line in missing))
 
 
 def main(argv=None):
@@ -118,11 +120,9 @@ def main(argv=None):
             failed.append(f"{corner}: {error}")
     for line in failed:
         print(f"corners: {line}", file=sys.stderr)
-    if failed:
-        return 1
-    write(results, args.out)
+    write(results, args.out, failed)
     print(f"corners: wrote {args.out}")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

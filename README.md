@@ -30,7 +30,25 @@ bench needs a code. A figure is the worst over the corners that its row names.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-@@TABLE@@
+| conversion error, tt (convert_tt) | 1 LSB | 0.049 LSB | tt | met |
+| conversion error, every corner (convert) | 1 LSB | 0.049 LSB | tt (ss_hot 0.008, ss_cold 0.016, ff_cold 0.024) | met |
+| LSB at VDDRO 1.8 V (lsb) | 150 ps | 131.6 ps | ss_hot (tt 113.6, ss_cold 130.2, ff_cold 98.7) | met, core extracted |
+| 140-period interval (interval) | 1 LSB | 0.077 LSB | ss_hot | met |
+| DNL over the stop sweep (dnl) | 0.6 LSB | 0.125 LSB | every corner (the step) | met, core extracted |
+| codes out of order over the sweep (sweep_bubbles, project row) | 0 | 0 | every corner | met |
+| carry error (carry_error) | 1 LSB | 0.5 LSB | tt, ss_hot | met |
+| carry bubbles (carry_bubbles) | 0 | 0 | every corner | met |
+| active power (power) | 1.3 mW | 1.87 mW (VDDRO 0.995, VDD 0.875) | tt | missed, open, core extracted |
+| idle current (idle_current) | 2 uA | 0.50 uA | ff, 85 C, 1.98 V | met |
+| held bits changed in 10 us (idle_hold) | 0 | 0 | ff, 85 C, 1.98 V | met |
+| DNL under mismatch, stretch (dnl_mismatch) | 0.9 LSB | 0.19 LSB | tt, 20 samples | met |
+| counter miscounts at a 440 ps input period (counter_miscounts, project row) | 0 | 0, shortest CK0 phase 194.8 ps | ff_cold and ss_hot, 20 samples each | met, schematic shifter |
+| photon near a STOP edge, probability of an error over 1 LSB (photon_error, project row) | 1e-4 | 4.6e-6 | ss_hot (tt 3.7e-7) | met |
+| calibration conversion (calmode, project row) | 1 LSB | 3.50 LSB | ff_cold (ss_hot 2.90, tt 1.81, ss_cold no value) | missed, open |
+| conversion at ss, 0 C, VDD 1.62 V, VDDRO 1.98 V (convert_ss_cold_low_vdd, project row) | 1 LSB | 56 LSB | ss_hot at 0 C | missed, open |
+| conversion at ff, 85 C, VDD 1.62 V (convert_ff_hot, project row) | 1 LSB | 0.11 LSB | ff_cold at 85 C | met |
+| calibrated 60 ns error, model LSB, jitter | | | | model not built |
+| assembler bench, reset test, flow | | | | not built |
 
 The convert, interval, sweep and carry benches place every stop from a bin edge that they bisect
 in the same run, so a correct channel reads its expected code exactly. The sweep's DNL is resolved
@@ -57,13 +75,15 @@ sweep at ff_cold, taken from the same run, is in `results/sweep_ff_cold.csv`.
 |---|---|
 | R high | at least 1 ns, and at least 150 ps after the last rising edge of CK0 (the toggle stage's reset recovery at ss_hot, on the schematic) |
 | CAL | changes only while R is high |
-| shortest interval, SPKN falling to STOP rising | @@MININT@@ |
+| shortest interval, SPKN falling to STOP rising | 537 ps at tt, 771 ps at ss_hot (photon bench) |
 | code ready | at the assembler's capture, at least two periods of its 100 MHz clock after LATCH rises |
 
 A photon that arrives within the stop flip-flop's arming time reads either the code of that STOP
 edge or the code of the next one, unless it lands inside a window of femtoseconds to a few
 picoseconds where the flip-flop resolves late. The photon bench bisects the photon time onto the
-flip-flop's decision point and fits its resolving time constant. @@PHOTON@@
+flip-flop's decision point and fits its resolving time constant. In the same run the time constant was 35.8 ps
+at tt and 76.9 ps at ss_hot, and the probability that a photon arriving uniformly within a 50 ns
+STOP period reads more than 1 LSB from both edges' codes was 3.7e-7 at tt and 4.6e-6 at ss_hot.
 
 ## Core layout
 
@@ -101,7 +121,11 @@ own drawn wiring (about 10 fF on SET, 7 fF on RESET and 21 fF on CK0).
 
 | figure | value | run |
 |---|---|---|
-@@CORE@@
+| DRC (KLayout and Magic), LVS, PEX, both planted faults caught | pass | `signoff run signoff/core.toml` in the CI run |
+| LSB of the core alone (lsb, limit 150 ps, goal 135 ps) | 117.1 ps | tt, same run |
+| | 136.6 ps (misses the goal) | ss_hot, same run |
+| | 133.2 ps | ss_cold, same run |
+| | 101.5 ps | ff_cold, same run |
 | load of each ring node, wiring, gate and junction | 30.7 to 31.4 fF, spread 2.1% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice`, also `tests/test_node_balance.py` |
 
 ## Set-up
@@ -146,7 +170,14 @@ stop edge. The co-simulated assembler is clocked at 2 GHz through a gated digita
 two periods of its real 100 MHz clock have passed after the stop, because the RTL has no timing of
 its own and its timing at 100 MHz is the flow's to check.
 
-@@TIME@@
+The CI run behind the results (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took
+30 minutes of wall time and about 196 CPU-minutes, over the 180 CPU-minutes planned. The heaviest
+benches at one corner, timed with `signoff sim` on this machine while the design was finished, are the sweep (about 6 to 8 minutes), the calmode
+run (5 to 8 minutes, a 128 ns conversion), the interval (up to 7 minutes at ss_cold, where 140
+periods take 230 ns), the idle run (about 6 minutes, 10 us of hold with STOP at 20 MHz), the
+power run (about 4.5 minutes) and the convert and carry runs (3 to 5 minutes); the counter's 40
+samples take about 15 s each and the core's configuration about a minute. On a machine with 2
+cores the same run would take about 100 minutes.
 
 Process skews and passives against the transistors are run outside CI by `make corners` (see
 `doc/corners.rst`); supply and temperature crossings are rows of the channel's configuration.
