@@ -214,6 +214,13 @@ Counter lost every count in the drawn core
    wiring (2.2 um inputs, with the six dummies, 2.6 um cross-coupled PMOS, a 3.6/1.2 um output
    stage), and the toggle stage has its first sizes back.
 
+Calibration short with the drawn core
+   With the drawn core the calibration code read 1.8 LSB short at tt, 2.9 at ss_hot and 3.5 at
+   ff_cold, where the schematic read within 0.53 LSB. Both replicas recover, so the shortfall is
+   the ring's own start against its stop: the enable drivers resized for the drawn node load start
+   the ring later than they stop it, by more LSB where the LSB is short. Not fixed; the EN and
+   ENB split needs balancing again for the drawn load.
+
 Planted keeper slip stalled the ring
    A ring keeper drawn ten times too wide stops the ring, so the lsb row gives no figure and the
    slip is no catch. The circuit slip is a comparator input pair ten times too wide.
