@@ -73,7 +73,7 @@ def read_values(path, bounds):
 
 def simulate(corner, out):
     """Run the benches at one crossed corner; True when signoff ran them."""
-    command = ["signoff", "sim", CONFIG, *CROSSINGS[corner], "--corner", corner, "--samples", "2", "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, *CROSSINGS[corner], "--corner", corner, "--samples", "2", "-j", "2", "--out", str(out)]
     print(f"corners: {' '.join(command)}", flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -44,7 +44,7 @@ bench needs a code. A figure is the worst over the corners that its row names.
 | DNL under mismatch, stretch (dnl_mismatch) | 0.9 LSB | 0.19 LSB | tt, 20 samples | met |
 | counter miscounts at a 440 ps input period (counter_miscounts, project row) | 0 | 0, shortest CK0 phase 194.8 ps | ff_cold and ss_hot, 20 samples each | met, schematic shifter |
 | photon near a STOP edge, probability of an error over 1 LSB (photon_error, project row) | 1e-4 | 4.6e-6 | ss_hot (tt 3.7e-7) | met |
-| calibration conversion (calmode, project row) | 1 LSB | 3.50 LSB | ff_cold (ss_hot 2.90, tt 1.81, ss_cold no value) | missed, open |
+| calibration conversion (calmode, project row) | 1 LSB | 3.50 LSB | ff_cold (ss_hot 2.90, tt 1.81; ss_cold gave no value there and 0.53 LSB after the bench's LSB window was shortened, `signoff sim ... calmode --corner ss_cold`) | missed, open |
 | conversion at ss, 0 C, VDD 1.62 V, VDDRO 1.98 V (convert_ss_cold_low_vdd, project row) | 1 LSB | 56 LSB | ss_hot at 0 C | missed, open |
 | conversion at ff, 85 C, VDD 1.62 V (convert_ff_hot, project row) | 1 LSB | 0.11 LSB | ff_cold at 85 C | met |
 | calibrated 60 ns error, model LSB, jitter | | | | model not built |
