@@ -8,21 +8,63 @@
      - Row
      - Figure
      - Result
-   * - sf_high_vdd
+   * - fs_high_vdd
      - lsb
-     - 120.2 ps
+     - 109.7 ps
      - met
-   * - sf_high_vdd
+   * - fs_high_vdd
      - convert
-     - 0.01831 LSB
+     - 0.03823 LSB
+     - met
+   * - fs_low_vdd
+     - lsb
+     - 109.8 ps
+     - met
+   * - fs_low_vdd
+     - convert
+     - 0.08093 LSB
+     - met
+   * - fs_low_vdd
+     - counter_miscounts
+     - 0
+     - met
+   * - fs_low_vdd
+     - counter_miscounts
+     - 0
+     - met
+   * - ff_rc_high
+     - lsb
+     - 98.7 ps
+     - met
+   * - ff_rc_high
+     - convert
+     - 0.02417 LSB
+     - met
+   * - ff_rc_high
+     - counter_miscounts
+     - 0
+     - met
+   * - ff_rc_high
+     - counter_miscounts
+     - 0
+     - met
+   * - ss_rc_low
+     - lsb
+     - 131.6 ps
+     - met
+   * - ss_rc_low
+     - convert
+     - 0.008153 LSB
+     - met
+   * - ss_rc_low
+     - counter_miscounts
+     - 0
+     - met
+   * - ss_rc_low
+     - counter_miscounts
+     - 0
      - met
 
-No figures from sf_low_vdd: its run was stopped before it finished, for lack of time.
+No figures from sf_high_vdd: signoff sim failed, see build/corners_new/sf_high_vdd.log.
 
-No figures from fs_high_vdd: its run was stopped before it finished, for lack of time.
-
-No figures from fs_low_vdd: its run was stopped before it finished, for lack of time.
-
-No figures from ff_rc_high: its run was stopped before it finished, for lack of time.
-
-No figures from ss_rc_low: its run was stopped before it finished, for lack of time.
+No figures from sf_low_vdd: signoff sim failed, see build/corners_new/sf_low_vdd.log.
