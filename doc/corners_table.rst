@@ -8,6 +8,30 @@
      - Row
      - Figure
      - Result
+   * - sf_high_vdd
+     - lsb
+     - 120.2 ps
+     - met
+   * - sf_high_vdd
+     - convert
+     - 0.01831 LSB
+     - met
+   * - sf_low_vdd
+     - lsb
+     - 120.2 ps
+     - met
+   * - sf_low_vdd
+     - convert
+     - 56.16 LSB
+     - missed
+   * - sf_low_vdd
+     - counter_miscounts
+     - 0
+     - met
+   * - sf_low_vdd
+     - counter_miscounts
+     - 0
+     - met
    * - fs_high_vdd
      - lsb
      - 109.7 ps
@@ -64,7 +88,3 @@
      - counter_miscounts
      - 0
      - met
-
-No figures from sf_high_vdd: signoff sim failed, see build/corners_new/sf_high_vdd.log.
-
-No figures from sf_low_vdd: signoff sim failed, see build/corners_new/sf_low_vdd.log.

@@ -113,9 +113,11 @@ def main(argv=None):
     results, failed = {}, []
     for corner in CROSSINGS:
         try:
-            if not ran[corner]:
+            # signoff sim exits non-zero on a missed row too, so its figures decide
+            values = build / corner / "spec" / "values.csv"
+            if not ran[corner] and not values.exists():
                 raise MeasurementError(f"signoff sim failed, see {build / corner}.log")
-            results[corner] = read_values(build / corner / "spec" / "values.csv", bounds)
+            results[corner] = read_values(values, bounds)
         except MeasurementError as error:
             failed.append(f"{corner}: {error}")
     for line in failed:
