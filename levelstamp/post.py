@@ -6,39 +6,36 @@ from pathlib import Path
 from . import measure
 
 
-def read_lsb(folder):
-    """The LSB in seconds that a run wrote as 'lsb SECONDS'."""
-    path = Path(folder) / "lsb.txt"
+def read_record(folder, name, keys):
+    """{key: value} from a one-line record 'KEY VALUE KEY VALUE ...' with exactly these keys."""
+    path = Path(folder) / name
     try:
         words = path.read_text().split()
     except OSError as error:
-        raise measure.MeasurementError(f"no LSB record: {error}") from None
-    if len(words) != 2 or words[0] != "lsb":
-        raise measure.MeasurementError(f"{path}: expected 'lsb SECONDS', found {' '.join(words)!r}")
+        raise measure.MeasurementError(f"no record {name}: {error}") from None
+    if words[::2] != list(keys) or len(words) != 2 * len(keys):
+        expected = " ".join(f"{key} VALUE" for key in keys)
+        raise measure.MeasurementError(f"{path}: expected '{expected}', found {' '.join(words)!r}")
     try:
-        lsb = float(words[1])
+        return {key: float(value) for key, value in zip(words[::2], words[1::2])}
     except ValueError:
-        raise measure.MeasurementError(f"{path}: unreadable LSB {words[1]!r}") from None
+        raise measure.MeasurementError(f"{path}: unreadable numbers in {' '.join(words)!r}") from None
+
+
+def read_lsb(folder):
+    """The LSB in seconds that a run wrote as 'lsb SECONDS'."""
+    lsb = read_record(folder, "lsb.txt", ["lsb"])["lsb"]
     if not 1e-12 < lsb < 1e-9:
-        raise measure.MeasurementError(f"{path}: LSB {lsb} s is outside 1 ps to 1 ns")
+        raise measure.MeasurementError(f"{folder}/lsb.txt: LSB {lsb} s is outside 1 ps to 1 ns")
     return lsb
 
 
 def read_sweep(folder):
-    """The first stop interval and the step in seconds that the deck wrote as 'start S step D'."""
-    path = Path(folder) / "sweep.txt"
-    try:
-        words = path.read_text().split()
-    except OSError as error:
-        raise measure.MeasurementError(f"no sweep record: {error}") from None
-    if len(words) != 4 or words[0] != "start" or words[2] != "step":
-        raise measure.MeasurementError(f"{path}: expected 'start S step D', found {' '.join(words)!r}")
-    try:
-        start, step = float(words[1]), float(words[3])
-    except ValueError:
-        raise measure.MeasurementError(f"{path}: unreadable start or step in {' '.join(words)!r}") from None
+    """The first stop interval and the step in seconds that a run wrote as 'start S step D'."""
+    found = read_record(folder, "sweep.txt", ["start", "step"])
+    start, step = found["start"], found["step"]
     if not (math.isfinite(start) and 0 < step < 1e-9):
-        raise measure.MeasurementError(f"{path}: step {step} s is outside 0 to 1 ns")
+        raise measure.MeasurementError(f"{folder}/sweep.txt: step {step} s is outside 0 to 1 ns")
     return start, step
 
 
