@@ -9,7 +9,7 @@ TEMP ?=
 corner_of = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter $(1),ss),ss_hot),$(if $(filter $(1),ff),ff_cold),$(error unknown CORNER $(1)))
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup build tables sim sweep layout corners test clean
+.PHONY: setup build tables sim sweep layout corners datasheet test clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -44,6 +44,10 @@ corners: setup build
 # The drawing writes build/layout/core.gds and extracts it to build/extracted/core.spice
 layout: setup
 	$(PYTHON) layout/core.py
+
+# Take the last whole signoff runs into results/signoff when there are any, then write the datasheet
+datasheet: setup
+	$(PYTHON) -m levelstamp.datasheet $(if $(wildcard build/signoff/levelstamp/report.json),--record build/signoff)
 
 test: setup build layout
 	$(PYTHON) -m pytest -q tests

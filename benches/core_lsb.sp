@@ -4,6 +4,7 @@
 .include ../spice/comparator.sp
 .include ../spice/levelshift.sp
 .include ../spice/toggle.sp
+.option klu
 
 * defaults for a run by hand; each corner sets its own
 .param vdd=1.8 vddro=1.8

@@ -3,6 +3,9 @@
 .include ../spice/core.sp
 .include ../spice/levelstamp.sp
 
+* Solve with KLU; at tt it ran the lsb bench in 49 s against 78 s with the LSB within 0.01 ps
+.option klu
+
 * defaults for a run by hand; each corner sets its own
 .param vdd=1.8 vddro=1.8 vex=2.5
 .param vbd=10 vq=1.2 cal=0

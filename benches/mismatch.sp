@@ -1,5 +1,6 @@
 * Fine-bin widths of the ring under mismatch
 .include ../spice/core.sp
+.option klu
 .param vdd=1.8 vddro=1.8
 
 * supplies: the core's own pins, and the bench's drivers

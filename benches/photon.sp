@@ -1,6 +1,7 @@
 * Photon near a STOP edge
 .include spad.sp
 .include ../spice/core.sp
+.option klu
 .option reltol=1e-4
 
 * defaults for a run by hand; each corner sets its own
