@@ -57,7 +57,9 @@ xload_q7 q7 0 0 vbench vbench load_q7 sky130_fd_sc_hd__inv_1
 * assembler, co-simulated
 * Its clock is a digital oscillator gated on at clockdelay (100 MHz unless a bench sets it), so
 * the analog solver takes no small steps at clock edges. The first rising edge comes one period
-* after the gate opens.
+* after the gate opens. Every bench converts once after power-up, and the assembler's own reset
+* clears its wrap count until treset, so R need not reach its synchroniser while the clock is
+* still gated off.
 .param clockdelay=2.5n clockperiod=10n
 vclock_enable clock_enable 0 pulse(0 {vdd} {clockdelay} 50p 50p 1 2)
 vassembler_reset assembler_reset 0 pwl(0 0 {treset} 0 {treset + 50p} {vdd})
@@ -66,9 +68,9 @@ aclock [d_enable d_clock] d_clock clock_gate
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model to_volts dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
 .model assembler d_cosim simulation="$ROOT/build/cosim/assembler_cosim.so" delay=10p
-abridge_in [q7 q6 q5 q4 q3 q2 q1 q0 ck0 ph3 ph2 ph1 ph0 latch cal assembler_reset clock_enable]
-+ [d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_ck0 d_ph3 d_ph2 d_ph1 d_ph0 d_latch d_cal d_reset d_enable] to_logic
-aassembler [d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_ck0 d_ph3 d_ph2 d_ph1 d_ph0 d_latch d_cal d_reset d_clock]
-+ [d_error d_valid d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] assembler
-abridge_out [d_error d_valid d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
-+ [phase_error code_valid c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] to_volts
+abridge_in [r q7 q6 q5 q4 q3 q2 q1 q0 ck0 ph3 ph2 ph1 ph0 latch cal assembler_reset clock_enable]
++ [d_r d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_ck0 d_ph3 d_ph2 d_ph1 d_ph0 d_latch d_cal d_reset d_enable] to_logic
+aassembler [d_r d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_ck0 d_ph3 d_ph2 d_ph1 d_ph0 d_latch d_cal d_reset d_clock]
++ [d_overflow d_error d_valid d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] assembler
+abridge_out [d_overflow d_error d_valid d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
++ [overflow phase_error code_valid c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] to_volts

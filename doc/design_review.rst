@@ -26,8 +26,9 @@ Plan review
      - serious
      - One calibration conversion spans 16 STOP periods, ended by a divide-by-16 of STOP in the
        trigger. The ring is reset before every conversion.
-     - ``calmode`` bench (transistors, every corner). The ``calibrated`` model row and the
-       assembler's wrap vectors are pending.
+     - ``calmode`` bench (transistors, every corner) and the logic bench's calibration
+       vectors, which extend the code by up to 31 wraps. The ``calibrated`` model row is
+       pending.
    * - 2
      - STOP fed straight into the start input starts on its falling edge, so calibration times
        the low phase and the LSB reads twice too large.
@@ -41,15 +42,16 @@ Plan review
      - moderate
      - The ring is reset before every conversion in both modes, and CAL may change only while R
        is high.
-     - ``calmode`` bench, which sets CAL before R falls. The assembler vector that enters and
-       leaves calibration mode is pending (logic bench).
+     - ``calmode`` bench, which sets CAL before R falls, and the logic bench, which enters and
+       leaves calibration mode under R and rescales the normal codes that follow.
    * - 4
      - An LSB held in whole picoseconds multiplies its rounding by the code, up to 24 LSB at the
        fastest corner for a 60 ns interval.
      - moderate
      - Rescale with one integer rounding, time = ((2 code + 1 - 2 offset) 16 T_STOP) /
        (2 code_cal), in the assembler and in the model alike.
-     - pending: assembler calibration arithmetic, its logic bench and the ``calibrated`` row.
+     - ``logic_bench`` row: the assembler's time and LSB against the model's integers for
+       calibration codes from 1 to 65,535. The ``calibrated`` row is pending.
    * - 5
      - A model fitted on one ring stage driven by a bench edge misses the ring's own input slope,
        an estimated 30% error against the 5% row.
@@ -77,8 +79,8 @@ Plan review
      - Across the crossed T3 to T0 link, 0110 and 1001 decode far from the truth.
      - minor
      - The decoder always takes T3 from CK0 and only flags the T3 comparator's disagreement.
-     - ``carry`` bench across both T3 edges, assembler co-simulated. Vectors over all sixteen
-       states are pending (logic bench).
+     - ``carry`` bench across both T3 edges, assembler co-simulated, and the logic bench over
+       all sixteen states of T0 to T2 and CK0 with T3 both ways.
    * - 9
      - The idle figure could include the stop flip-flop clocked by STOP and the bench's own
        drivers.
@@ -91,7 +93,8 @@ Plan review
        to a valid-looking code.
      - minor
      - The fastest LSB is held at 36 ps or more, and the count of Q7 falls flags overflow.
-     - ``lsb`` bench read at ff_cold. Overflow flagging is pending (wrap counting).
+     - ``lsb`` bench read at ff_cold, and the logic bench's overflow vectors (1, 2 and 31
+       wraps in normal mode, 32 in calibration mode).
    * - 11
      - The CPU table left out faults, flow, build and the core's analog configuration.
      - minor
@@ -117,10 +120,11 @@ Second review
        overflow (or a calibration code gains 2048). Aborting a conversion with R while Q7 = 1
        does the same every time.
      - serious
-     - The assembler will take R through its own synchroniser and clear the wrap count and the
+     - The assembler takes R through its own synchroniser and clears the wrap count and the
        Q7 edge detector while R is high. R must stay high for at least three assembler clocks.
-     - pending: wrap counting and its logic bench, with a conversion that ends with Q7 high
-       followed by a short one.
+     - ``logic_bench`` row: R of exactly three clocks at 20 phases, with LATCH and Q7 falling
+       in either order, after a conversion that ends with Q7 high and after one aborted by R,
+       each followed by a short conversion. ``logic_reset`` row for the reset itself.
    * - S2
      - A stop while T3 and TB3 both sit near mid-rail can pull both shifter outputs low, so a
        single-ended output buffer pulses CK0 and adds a whole ring period.
@@ -140,7 +144,8 @@ Second review
      - serious
      - On capture, the settled Q7 is compared with the last Q7 that the wrap counter saw, and a
        fall between them adds one wrap.
-     - pending: wrap counting and its logic bench over every clock phase.
+     - ``logic_bench`` row: Q7's last edge swept in 250 ps steps from 40 ns before LATCH to
+       15 ns after it, at two LATCH phases, in both modes, and onto clock edges.
    * - S4
      - In calibration mode the start passes through the replica inverter and the stop does not,
        so the ring runs 16 T_STOP less the replica delay. The first circuit read 1.2 LSB short at

@@ -4,85 +4,367 @@
 // Offsets are the raw codes of a zero interval at tt. A calibration conversion starts and stops
 // through matched replica inverters. Its raw code reads 0.53 LSB over 16 T_STOP / LSB at tt,
 // which is the truncation's half LSB, so its offset is zero.
+//
+// R must stay high for at least three clock periods. Its synchroniser then clears the wrap count
+// and the Q7 edge detector after the counter's reset has brought Q7 low, so that fall is never
+// counted. CAL may change only while R is high, because it is read directly at capture.
 module assembler #(
     parameter int OFFSET = 0,
-    parameter int CAL_OFFSET = 0
+    parameter int CAL_OFFSET = 0,
+    parameter int STOP_PERIOD_PS = 50_000,
+    parameter int WRAP_BITS = 5,
+    localparam int CODE_BITS = 11,
+    localparam int CAL_BITS = CODE_BITS + WRAP_BITS,
+    localparam longint SCALE = 64'd16 * STOP_PERIOD_PS,
+    localparam int TIME_BITS = $clog2(SCALE * ((64'd2 << CODE_BITS) - 1) + 1),
+    localparam int LSB_BITS = $clog2(SCALE * 1000 + 1)
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        cal,
-    input  logic        latch,
-    input  logic [3:0]  ph,
-    input  logic        ck0,
-    input  logic [7:0]  q,
-    output logic [10:0] code,
-    output logic        code_valid,
-    output logic        phase_error
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 r,
+    input  logic                 cal,
+    input  logic                 latch,
+    input  logic [3:0]           ph,
+    input  logic                 ck0,
+    input  logic [7:0]           q,
+    output logic [10:0]          code,
+    output logic                 code_valid,
+    output logic                 phase_error,
+    output logic                 overflow,
+    output logic [LSB_BITS-1:0]  lsb_fs,
+    output logic [TIME_BITS-1:0] time_ps
 );
 
-    logic [1:0]  latch_sync;
-    logic        latch_seen;
-    logic [3:0]  thermometer;
-    logic [2:0]  ones;
-    logic [2:0]  phase;
-    logic [2:0]  fine;
-    logic [11:0] raw;
-    logic signed [12:0] offset_removed;
+    localparam int MULTIPLIER_BITS = CODE_BITS + 1;
+    localparam int MULTIPLY_STEP_BITS = $clog2(MULTIPLIER_BITS + 1);
+    localparam logic [MULTIPLY_STEP_BITS-1:0] MULTIPLY_STEPS = MULTIPLY_STEP_BITS'(MULTIPLIER_BITS);
+    localparam logic [WRAP_BITS:0] WRAPS_FULL = 1 << WRAP_BITS;
 
-    // Synchronise LATCH
+    logic [1:0]            reset_sync;
+    logic [1:0]            latch_sync;
+    logic [1:0]            q7_sync;
+    logic                  q7_seen;
+    logic [WRAP_BITS:0]    wraps;
+    logic [WRAP_BITS+1:0]  wraps_sum;
+    logic [WRAP_BITS:0]    wraps_total;
+    logic                  late_wrap;
+    logic                  latch_seen;
+    logic [3:0]            thermometer;
+    logic [2:0]            ones;
+    logic [2:0]            phase;
+    logic [2:0]            fine;
+    logic [CODE_BITS-1:0]  raw;
+    logic signed [CODE_BITS+1:0] offset_removed;
+    logic signed [CAL_BITS+1:0]  calibration_removed;
+    logic [CAL_BITS-1:0]   code_cal;
+    logic                  capture;
+    logic                  time_start;
+    logic                  lsb_start;
+
+    // Synchronise R, LATCH and Q7
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            reset_sync <= 2'b00;
             latch_sync <= 2'b00;
+            q7_sync <= 2'b00;
         end else begin
+            reset_sync <= {reset_sync[0], r};
             latch_sync <= {latch_sync[0], latch};
+            q7_sync <= {q7_sync[0], q[7]};
         end
     end
+
+    // Count the falls of Q7, saturating one above the widest count
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            q7_seen <= 1'b0;
+            wraps <= '0;
+        end else if (reset_sync[1]) begin
+            q7_seen <= 1'b0;
+            wraps <= '0;
+        end else begin
+            q7_seen <= q7_sync[1];
+            if (q7_seen && !q7_sync[1] && wraps != WRAPS_FULL) begin
+                wraps <= wraps + 1'b1;
+            end
+        end
+    end
+
+    // Add a fall that reached the settled Q7 but not yet the wrap counter. Q7 holds each level
+    // for more than three clock periods, so there is at most one.
+    assign late_wrap = q7_seen && !q[7];
+    assign wraps_sum = {1'b0, wraps} + late_wrap;
+    assign wraps_total = wraps_sum > {1'b0, WRAPS_FULL} ? WRAPS_FULL : wraps_sum[WRAP_BITS:0];
 
     // Take T3 from CK0, the counter's own view of it
     assign thermometer = {ck0, ph[2:0]};
     assign ones = 3'(thermometer[0]) + 3'(thermometer[1]) + 3'(thermometer[2]) + 3'(thermometer[3]);
 
     // Decode the Johnson phase from the count of ones and T0
-    always_comb begin
-        if (ones == 3'd0) begin
-            phase = 3'd0;
-        end else if (ones >= 3'd4) begin
-            phase = 3'd4;
-        end else if (thermometer[0]) begin
-            phase = ones;
-        end else begin
-            phase = 3'(4'd8 - 4'(ones));
-        end
-    end
+    assign phase = ones == 3'd0 ? 3'd0
+                 : ones >= 3'd4 ? 3'd4
+                 : thermometer[0] ? ones
+                 : 3'(4'd8 - 4'(ones));
 
+    // Remove the offsets
     assign fine = phase - 3'd4;
-    assign raw = {1'b0, q, fine};
-    assign offset_removed = 13'(signed'({1'b0, raw})) - 13'(cal ? CAL_OFFSET : OFFSET);
+    assign raw = {q, fine};
+    assign offset_removed = (CODE_BITS+2)'(raw) - (CODE_BITS+2)'(OFFSET);
+    assign calibration_removed = (CAL_BITS+2)'({wraps_total[WRAP_BITS-1:0], raw}) - (CAL_BITS+2)'(CAL_OFFSET);
 
     // Capture the code once LATCH is through the synchroniser
+    assign capture = latch_sync[1] && !latch_seen;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code <= '0;
             code_valid <= 1'b0;
             latch_seen <= 1'b0;
             phase_error <= 1'b0;
-        end else if (!latch_sync[1]) begin
-            code_valid <= 1'b0;
-            latch_seen <= 1'b0;
-        end else if (!latch_seen) begin
-            latch_seen <= 1'b1;
-            code_valid <= 1'b1;
-            if (offset_removed < 0) begin
-                code <= '0;
-            end else if (offset_removed > 13'sd2047) begin
-                code <= '1;
-            end else begin
-                code <= offset_removed[10:0];
-            end
+            overflow <= 1'b0;
+            code_cal <= '0;
+            time_start <= 1'b0;
+            lsb_start <= 1'b0;
+        end else begin
+            time_start <= capture && !cal;
+            lsb_start <= capture && cal;
 
-            // The T3 comparator may differ from CK0 only where T0 to T2 are all equal
-            phase_error <= (ph[3] != ck0) && !(ph[2:0] == 3'b000 || ph[2:0] == 3'b111);
+            if (!latch_sync[1]) begin
+                code_valid <= 1'b0;
+                latch_seen <= 1'b0;
+            end else if (capture) begin
+                latch_seen <= 1'b1;
+                code_valid <= 1'b1;
+
+                // The T3 comparator may differ from CK0 only where T0 to T2 are all equal
+                phase_error <= (ph[3] != ck0) && !(ph[2:0] == 3'b000 || ph[2:0] == 3'b111);
+
+                // Flag any wrap in normal mode, and extend the calibration code by the wraps
+                if (!cal) begin
+                    overflow <= wraps_total != 0;
+                    if (wraps_total != 0 || offset_removed > 2047) begin
+                        code <= '1;
+                    end else if (offset_removed < 0) begin
+                        code <= '0;
+                    end else begin
+                        code <= offset_removed[CODE_BITS-1:0];
+                    end
+                end else begin
+                    overflow <= wraps_total == WRAPS_FULL;
+                    if (wraps_total == WRAPS_FULL) begin
+                        code_cal <= '0;
+                        code <= '1;
+                    end else if (calibration_removed < 0) begin
+                        code_cal <= '0;
+                        code <= '0;
+                    end else begin
+                        code_cal <= calibration_removed[CAL_BITS-1:0];
+                        code <= calibration_removed > 2047 ? '1 : calibration_removed[CODE_BITS-1:0];
+                    end
+                end
+            end
         end
     end
+
+    // Rescale each normal code, time = ((2 code + 1) 16 T_STOP) / (2 code_cal) in ps, with the
+    // calibration held at capture
+    logic [MULTIPLIER_BITS-1:0]    multiplier;
+    logic [TIME_BITS-1:0]          product;
+    logic [TIME_BITS-1:0]          product_next;
+    logic [CAL_BITS:0]             time_divisor;
+    logic [MULTIPLY_STEP_BITS-1:0] multiply_steps;
+    logic                          divide_start;
+    logic                          time_done;
+    logic [TIME_BITS-1:0]          time_quotient;
+
+    adder #(
+        .WIDTH(TIME_BITS)
+    ) product_adder (
+        .a       (product << 1),
+        .b       (multiplier[MULTIPLIER_BITS-1] ? TIME_BITS'(SCALE) : '0),
+        .carry_in(1'b0),
+        .sum     (product_next)
+    );
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            multiplier <= '0;
+            product <= '0;
+            time_divisor <= '0;
+            multiply_steps <= '0;
+            divide_start <= 1'b0;
+        end else begin
+            divide_start <= 1'b0;
+            if (time_start) begin
+                multiplier <= {code, 1'b1};
+                product <= '0;
+                time_divisor <= {code_cal, 1'b0};
+                multiply_steps <= code_cal == 0 ? '0 : MULTIPLY_STEPS;
+            end else if (multiply_steps != 0) begin
+                multiplier <= multiplier << 1;
+                product <= product_next;
+                multiply_steps <= multiply_steps - 1'b1;
+                divide_start <= multiply_steps == 1;
+            end
+        end
+    end
+
+    divider #(
+        .DIVIDEND_BITS(TIME_BITS),
+        .DIVISOR_BITS(CAL_BITS + 1)
+    ) time_divider (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .start   (divide_start),
+        .cancel  (time_start),
+        .dividend(product),
+        .divisor (time_divisor),
+        .done    (time_done),
+        .quotient(time_quotient)
+    );
+
+    // Derive the LSB after each calibration, 16 T_STOP / code_cal in fs
+    logic                lsb_done;
+    logic [LSB_BITS-1:0] lsb_quotient;
+
+    divider #(
+        .DIVIDEND_BITS(LSB_BITS),
+        .DIVISOR_BITS(CAL_BITS)
+    ) lsb_divider (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .start   (lsb_start && code_cal != 0),
+        .cancel  (lsb_start),
+        .dividend(LSB_BITS'(SCALE * 1000)),
+        .divisor (code_cal),
+        .done    (lsb_done),
+        .quotient(lsb_quotient)
+    );
+
+    // Hold the results, zero while uncalibrated
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            time_ps <= '0;
+            lsb_fs <= '0;
+        end else begin
+            if (time_start && code_cal == 0) begin
+                time_ps <= '0;
+            end else if (time_done) begin
+                time_ps <= time_quotient;
+            end
+
+            if (lsb_start && code_cal == 0) begin
+                lsb_fs <= '0;
+            end else if (lsb_done) begin
+                lsb_fs <= lsb_quotient;
+            end
+        end
+    end
+
+endmodule
+
+// Non-restoring divider, one quotient bit a clock. A negative partial remainder is kept and
+// corrected by adding the divisor at the next step, so no result select follows the adder.
+module divider #(
+    parameter int DIVIDEND_BITS = 32,
+    parameter int DIVISOR_BITS = 16
+) (
+    input  logic                     clk,
+    input  logic                     rst_n,
+    input  logic                     start,
+    input  logic                     cancel,
+    input  logic [DIVIDEND_BITS-1:0] dividend,
+    input  logic [DIVISOR_BITS-1:0]  divisor,
+    output logic                     done,
+    output logic [DIVIDEND_BITS-1:0] quotient
+);
+
+    localparam int STEP_BITS = $clog2(DIVIDEND_BITS + 1);
+    localparam logic [STEP_BITS-1:0] STEPS = STEP_BITS'(DIVIDEND_BITS);
+
+    logic [DIVISOR_BITS-1:0]  held_divisor;
+    logic [DIVISOR_BITS:0]    remainder;
+    logic [DIVISOR_BITS+1:0]  shifted;
+    logic [DIVISOR_BITS+1:0]  addend;
+    logic [DIVISOR_BITS+1:0]  trial;
+    logic [STEP_BITS-1:0]     steps;
+
+    // Bring down the next dividend bit, then subtract the divisor, or add it after a negative step
+    assign shifted = {remainder, quotient[DIVIDEND_BITS-1]};
+    assign addend = {2'b00, held_divisor} ^ {(DIVISOR_BITS+2){!remainder[DIVISOR_BITS]}};
+
+    adder #(
+        .WIDTH(DIVISOR_BITS + 2)
+    ) trial_adder (
+        .a       (shifted),
+        .b       (addend),
+        .carry_in(!remainder[DIVISOR_BITS]),
+        .sum     (trial)
+    );
+
+    // Shift the quotient in as the dividend shifts out
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            held_divisor <= '0;
+            remainder <= '0;
+            quotient <= '0;
+            steps <= '0;
+            done <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (start) begin
+                held_divisor <= divisor;
+                remainder <= '0;
+                quotient <= dividend;
+                steps <= STEPS;
+            end else if (cancel) begin
+                steps <= '0;
+            end else if (steps != 0) begin
+                remainder <= trial[DIVISOR_BITS:0];
+                quotient <= {quotient[DIVIDEND_BITS-2:0], !trial[DIVISOR_BITS+1]};
+                steps <= steps - 1'b1;
+                done <= steps == 1;
+            end
+        end
+    end
+
+endmodule
+
+// Kogge-Stone adder, so that the carry takes log2(WIDTH) levels at 100 MHz
+module adder #(
+    parameter int WIDTH = 32
+) (
+    input  logic [WIDTH-1:0] a,
+    input  logic [WIDTH-1:0] b,
+    input  logic             carry_in,
+    output logic [WIDTH-1:0] sum
+);
+
+    localparam int LEVELS = $clog2(WIDTH + 1);
+
+    logic [WIDTH:0] generate_bits [LEVELS+1];
+    logic [WIDTH:0] propagate_bits [LEVELS+1];
+
+    // Take the carry in as bit -1, which generates and never propagates
+    assign generate_bits[0] = {a & b, carry_in};
+    assign propagate_bits[0] = {a ^ b, 1'b0};
+
+    // Combine groups of doubling span
+    for (genvar level = 0; level < LEVELS; level++) begin : prefix
+        localparam int SPAN = 1 << level;
+        for (genvar bit_index = 0; bit_index <= WIDTH; bit_index++) begin : column
+            if (bit_index >= SPAN) begin : combined
+                assign generate_bits[level+1][bit_index] = generate_bits[level][bit_index]
+                    | (propagate_bits[level][bit_index] & generate_bits[level][bit_index-SPAN]);
+                assign propagate_bits[level+1][bit_index] = propagate_bits[level][bit_index]
+                    & propagate_bits[level][bit_index-SPAN];
+            end else begin : passed
+                assign generate_bits[level+1][bit_index] = generate_bits[level][bit_index];
+                assign propagate_bits[level+1][bit_index] = propagate_bits[level][bit_index];
+            end
+        end
+    end
+
+    assign sum = propagate_bits[0][WIDTH:1] ^ generate_bits[LEVELS][WIDTH-1:0];
 
 endmodule

@@ -2,8 +2,8 @@
 `timescale 1ps / 1ps
 
 module assembler_cosim (
-    input  logic [16:0] inputs,
-    output logic [12:0] outputs
+    input  logic [17:0] inputs,
+    output logic [13:0] outputs
 );
 
     assembler core (
@@ -14,9 +14,13 @@ module assembler_cosim (
         .ph         (inputs[7:4]),
         .ck0        (inputs[8]),
         .q          (inputs[16:9]),
+        .r          (inputs[17]),
         .code       (outputs[10:0]),
         .code_valid (outputs[11]),
-        .phase_error(outputs[12])
+        .phase_error(outputs[12]),
+        .overflow   (outputs[13]),
+        .lsb_fs     (),
+        .time_ps    ()
     );
 
 endmodule
