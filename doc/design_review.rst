@@ -26,8 +26,8 @@ Plan review
      - serious
      - One calibration conversion spans 16 STOP periods, ended by a divide-by-16 of STOP in the
        trigger. The ring is reset before every conversion.
-     - ``calmode`` bench (transistors, every corner) and the logic bench's calibration
-       vectors, which extend the code by up to 31 wraps. The ``calibrated`` model row is
+     - ``calmode`` bench (transistors, every corner) and the ``logic_bench`` row's
+       calibration vectors, which extend the code by up to 31 wraps. The ``calibrated`` model row is
        pending.
    * - 2
      - STOP fed straight into the start input starts on its falling edge, so calibration times
@@ -42,8 +42,8 @@ Plan review
      - moderate
      - The ring is reset before every conversion in both modes, and CAL may change only while R
        is high.
-     - ``calmode`` bench, which sets CAL before R falls, and the logic bench, which enters and
-       leaves calibration mode under R and rescales the normal codes that follow.
+     - ``calmode`` bench, which sets CAL before R falls, and the ``logic_bench`` row, which enters
+       and leaves calibration mode under R and rescales the normal codes that follow.
    * - 4
      - An LSB held in whole picoseconds multiplies its rounding by the code, up to 24 LSB at the
        fastest corner for a 60 ns interval.
@@ -79,8 +79,8 @@ Plan review
      - Across the crossed T3 to T0 link, 0110 and 1001 decode far from the truth.
      - minor
      - The decoder always takes T3 from CK0 and only flags the T3 comparator's disagreement.
-     - ``carry`` bench across both T3 edges, assembler co-simulated, and the logic bench over
-       all sixteen states of T0 to T2 and CK0 with T3 both ways.
+     - ``carry`` bench across both T3 edges, assembler co-simulated, and the ``logic_bench`` row
+       over all sixteen states of T0 to T2 and CK0 with T3 both ways.
    * - 9
      - The idle figure could include the stop flip-flop clocked by STOP and the bench's own
        drivers.
@@ -93,8 +93,8 @@ Plan review
        to a valid-looking code.
      - minor
      - The fastest LSB is held at 36 ps or more, and the count of Q7 falls flags overflow.
-     - ``lsb`` bench read at ff_cold, and the logic bench's overflow vectors (1, 2 and 31
-       wraps in normal mode, 32 in calibration mode).
+     - ``lsb`` bench read at ff_cold, and the ``logic_bench`` row's overflow vectors (1, 2
+       and 31 wraps in normal mode, 32 and 65 in calibration mode).
    * - 11
      - The CPU table left out faults, flow, build and the core's analog configuration.
      - minor

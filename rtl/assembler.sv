@@ -177,14 +177,7 @@ module assembler #(
     logic                          time_done;
     logic [TIME_BITS-1:0]          time_quotient;
 
-    adder #(
-        .WIDTH(TIME_BITS)
-    ) product_adder (
-        .a       (product << 1),
-        .b       (multiplier[MULTIPLIER_BITS-1] ? TIME_BITS'(SCALE) : '0),
-        .carry_in(1'b0),
-        .sum     (product_next)
-    );
+    assign product_next = (product << 1) + (multiplier[MULTIPLIER_BITS-1] ? TIME_BITS'(SCALE) : '0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -264,7 +257,8 @@ module assembler #(
 endmodule
 
 // Non-restoring divider, one quotient bit a clock. A negative partial remainder is kept and
-// corrected by adding the divisor at the next step, so no result select follows the adder.
+// corrected by adding the divisor at the next step, so no result select follows the adder. The
+// divisor must hold still from start to done.
 module divider #(
     parameter int DIVIDEND_BITS = 32,
     parameter int DIVISOR_BITS = 16
@@ -282,7 +276,6 @@ module divider #(
     localparam int STEP_BITS = $clog2(DIVIDEND_BITS + 1);
     localparam logic [STEP_BITS-1:0] STEPS = STEP_BITS'(DIVIDEND_BITS);
 
-    logic [DIVISOR_BITS-1:0]  held_divisor;
     logic [DIVISOR_BITS:0]    remainder;
     logic [DIVISOR_BITS+1:0]  shifted;
     logic [DIVISOR_BITS+1:0]  addend;
@@ -291,21 +284,13 @@ module divider #(
 
     // Bring down the next dividend bit, then subtract the divisor, or add it after a negative step
     assign shifted = {remainder, quotient[DIVIDEND_BITS-1]};
-    assign addend = {2'b00, held_divisor} ^ {(DIVISOR_BITS+2){!remainder[DIVISOR_BITS]}};
+    assign addend = {2'b00, divisor} ^ {(DIVISOR_BITS+2){!remainder[DIVISOR_BITS]}};
 
-    adder #(
-        .WIDTH(DIVISOR_BITS + 2)
-    ) trial_adder (
-        .a       (shifted),
-        .b       (addend),
-        .carry_in(!remainder[DIVISOR_BITS]),
-        .sum     (trial)
-    );
+    assign trial = shifted + addend + (DIVISOR_BITS+2)'(!remainder[DIVISOR_BITS]);
 
     // Shift the quotient in as the dividend shifts out
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            held_divisor <= '0;
             remainder <= '0;
             quotient <= '0;
             steps <= '0;
@@ -313,7 +298,6 @@ module divider #(
         end else begin
             done <= 1'b0;
             if (start) begin
-                held_divisor <= divisor;
                 remainder <= '0;
                 quotient <= dividend;
                 steps <= STEPS;
@@ -327,44 +311,5 @@ module divider #(
             end
         end
     end
-
-endmodule
-
-// Kogge-Stone adder, so that the carry takes log2(WIDTH) levels at 100 MHz
-module adder #(
-    parameter int WIDTH = 32
-) (
-    input  logic [WIDTH-1:0] a,
-    input  logic [WIDTH-1:0] b,
-    input  logic             carry_in,
-    output logic [WIDTH-1:0] sum
-);
-
-    localparam int LEVELS = $clog2(WIDTH + 1);
-
-    logic [WIDTH:0] generate_bits [LEVELS+1];
-    logic [WIDTH:0] propagate_bits [LEVELS+1];
-
-    // Take the carry in as bit -1, which generates and never propagates
-    assign generate_bits[0] = {a & b, carry_in};
-    assign propagate_bits[0] = {a ^ b, 1'b0};
-
-    // Combine groups of doubling span
-    for (genvar level = 0; level < LEVELS; level++) begin : prefix
-        localparam int SPAN = 1 << level;
-        for (genvar bit_index = 0; bit_index <= WIDTH; bit_index++) begin : column
-            if (bit_index >= SPAN) begin : combined
-                assign generate_bits[level+1][bit_index] = generate_bits[level][bit_index]
-                    | (propagate_bits[level][bit_index] & generate_bits[level][bit_index-SPAN]);
-                assign propagate_bits[level+1][bit_index] = propagate_bits[level][bit_index]
-                    & propagate_bits[level][bit_index-SPAN];
-            end else begin : passed
-                assign generate_bits[level+1][bit_index] = generate_bits[level][bit_index];
-                assign propagate_bits[level+1][bit_index] = propagate_bits[level][bit_index];
-            end
-        end
-    end
-
-    assign sum = propagate_bits[0][WIDTH:1] ^ generate_bits[LEVELS][WIDTH-1:0];
 
 endmodule

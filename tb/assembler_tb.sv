@@ -95,10 +95,23 @@ module assembler_tb #(
         join
     endtask
 
-    // Wait for the results of the rescaling, then compare them
-    task automatic check_results(input int line, input int clocks, input longint time_expected,
-                                 input longint lsb_expected);
-        repeat (clocks) @(posedge clk);
+    // Wait for the results of the rescaling, then compare them. A result that becomes non-zero
+    // must hold its old value until the clock edge that brings the new one.
+    task automatic check_results(input int line, input int clocks, input logic rescaled,
+                                 input longint time_expected, input longint lsb_expected);
+        logic [TIME_BITS-1:0] time_before;
+        logic [LSB_BITS-1:0]  lsb_before;
+        time_before = time_ps;
+        lsb_before = lsb_fs;
+        repeat (clocks - 1) @(posedge clk);
+        #1;
+        if (rescaled && time_expected > 0 && time_ps !== time_before) begin
+            fail(line, "time_ps changed before its result", time_before, time_ps);
+        end
+        if (!rescaled && lsb_expected > 0 && lsb_fs !== lsb_before) begin
+            fail(line, "lsb_fs changed before its result", lsb_before, lsb_fs);
+        end
+        @(posedge clk);
         #1;
         if (time_expected >= 0 && time_ps !== TIME_BITS'(time_expected)) begin
             fail(line, "time_ps", time_expected, time_ps);
@@ -178,7 +191,7 @@ module assembler_tb #(
         join
         if (latch_at >= 0) begin
             fork
-                check_results(line, cal ? LSB_CLOCKS : TIME_CLOCKS, time_expected, lsb_expected);
+                check_results(line, cal ? LSB_CLOCKS : TIME_CLOCKS, !cal, time_expected, lsb_expected);
             join_none
         end else begin
             repeat (4) @(posedge clk);

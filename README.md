@@ -81,7 +81,7 @@ outputs as they are, with LATCH, R and Q7 each through a two-flop synchroniser.
 | r | input | the channel's R, clears the count of Q7 falls while high |
 | cal | input | calibration mode, read at capture |
 | latch, ph[3:0], ck0, q[7:0] | input | LATCH, PH, CK0 and Q of the channel |
-| code[10:0] | output | normal mode: the code less OFFSET, clipped to 0 to 2047. Calibration mode: the calibration code less CAL_OFFSET, clipped the same way |
+| code[10:0] | output | normal mode: the raw code less OFFSET, clipped to 0 to 2047. Calibration mode: the calibration code less CAL_OFFSET, clipped the same way |
 | code_valid | output | high from the capture until LATCH falls |
 | phase_error | output | the T3 comparator differs from CK0 where T0 to T2 are not all equal |
 | overflow | output | normal mode: Q7 fell during the conversion, and code reads 2047. Calibration mode: Q7 fell more than 31 times, and the channel is left uncalibrated |
@@ -89,10 +89,12 @@ outputs as they are, with LATCH, R and Q7 each through a two-flop synchroniser.
 | time_ps[31:0] | output | ((2 code + 1) 16 T_STOP) / (2 code_cal) in ps, rounded down once, 0 while uncalibrated |
 
 In calibration mode the falls of Q7 extend the code, so code_cal is 2048 times the number of
-falls plus the 11-bit code, less CAL_OFFSET (at most 65,535). A falling Q7 that reaches the
-settled counter before it reaches the wrap count is added at capture. Each later normal code is
+falls plus the 11-bit code, less CAL_OFFSET (at most 65,535). A fall of Q7 that has reached
+the settled counter but not yet the wrap count is added at capture. Each later normal code is
 rescaled to time_ps with the code_cal in force at its capture. The model's `time_ps` and
-`lsb_fs` in `levelstamp/arithmetic.py` give the same integers.
+`lsb_fs` in `levelstamp/arithmetic.py` give the same integers. The wrapper that the channel
+benches co-simulate (`tb/assembler_cosim.sv`) brings out code, code_valid, phase_error and
+overflow.
 
 | parameter | default | meaning |
 |---|---|---|
@@ -108,7 +110,7 @@ rescaled to time_ps with the code_cal in force at its capture. The model's `time
 | shortest interval, SPKN falling to STOP rising | 537 ps at tt, 771 ps at ss_hot (photon bench) |
 | Q7 | holds each level for more than three periods of the assembler's clock (128 ring periods are 36 ns at the fastest corner) |
 | code ready | code_valid rises on the third rising clock edge after LATCH rises, 20 to 30 ns at 100 MHz. The counter must have settled by then |
-| time_ps ready | 47 clock periods after code_valid rises. A normal capture before then restarts the division, so time_ps belongs to the newer code |
+| time_ps ready | 47 clock periods after code_valid rises. A normal capture before then restarts the rescaling, so time_ps belongs to the newer code |
 | lsb_fs ready | 32 clock periods after code_valid of a calibration conversion rises |
 
 The logic bench (`python3 -m levelstamp.logic`) runs the assembler in Icarus against vectors
