@@ -129,3 +129,15 @@ def test_decode_and_phase_error():
     assert arithmetic.phase_error(1, 1, 0, 1, 0)
     assert not arithmetic.phase_error(1, 1, 0, 0, 0)
     assert not arithmetic.phase_error(1, 1, 1, 1, 0)
+
+
+def test_missing_icarus_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(LogicError, match="iverilog"):
+        logic.main()
+
+
+def test_failed_compile_fails(tmp_path):
+    with pytest.raises(LogicError, match="exited with"):
+        logic.run([sys.executable, "-c", "import sys; print('syntax error'); sys.exit(2)"], tmp_path, "iverilog")
