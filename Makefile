@@ -56,3 +56,30 @@ test: setup build layout
 
 clean:
 	rm -rf build
+
+# Model records: the model bench's block simulations at one corner, then the model alone
+VDDRO ?= 1.5
+MODEL_CORNER = $(call corner_of,$(CORNER))
+MODEL_RUN = build/model/$(MODEL_CORNER)
+MODEL_PARAMETERS = $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/parameters.json
+
+.PHONY: calib inl density
+$(MODEL_PARAMETERS): | setup build
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) $(AT) --out $(MODEL_RUN)
+	@test -f $@ || { echo "the model bench wrote no parameters"; exit 1; }
+
+calib: $(MODEL_PARAMETERS)
+	$(PYTHON) -m levelstamp.model calib $< --vddro $(VDDRO) --out results/calib_$(MODEL_CORNER)_$(VDDRO).txt \
+		--command "make calib VDDRO=$(VDDRO) CORNER=$(MODEL_CORNER)"
+
+inl: $(MODEL_PARAMETERS)
+	$(PYTHON) -m levelstamp.model inl $< --out results/inl_$(MODEL_CORNER).txt --command "make inl CORNER=$(MODEL_CORNER)"
+
+# The code density runs at the corner of each recorded sweep
+density: | setup build
+	@for sweep in results/sweep_*.csv; do \
+		corner=$$(basename $$sweep .csv | sed 's/^sweep_//'); \
+		$(MAKE) --no-print-directory build/model/$$corner/spec/model/$$corner/parameters.json CORNER=$$corner || exit 1; \
+		$(PYTHON) -m levelstamp.model density build/model/$$corner/spec/model/$$corner/parameters.json --sweep $$sweep \
+			--out results/density_$$corner.txt --command "make density (corner $$corner, 100,000 photons)" || status=1; \
+	done; exit $${status:-0}

@@ -1,0 +1,383 @@
+"""Block simulations behind the error and noise model"""
+
+import json
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import conversions, model
+from .measure import MeasurementError
+from .ngspice import SimulationError, Simulator
+
+ROOT = Path(__file__).resolve().parent.parent
+
+RING_VDDRO = (1.5, 1.65, 1.98)
+NOISE_VDDRO = (1.5, 1.65, 1.8, 1.98)
+CHANNEL_VDDRO = 1.8
+
+# Ring runs on the channel without its assembler: photon at PHOTON, then the ring is mapped over MAPPED periods
+# after its first, and the freeze is bisected on a transition after the mapped ones. A stopped
+# ring is read SETTLE stage delays after S falls.
+PHOTON = conversions.PHOTON
+MAPPED = 2
+PROBE_LEAD = 5
+BISECTIONS = 4
+SETTLE = 5
+FORK_LEAD = 100e-12
+STEP = 1e-9
+
+# The ring's period converges within 0.5% at a 25 ps step and reads 3% long at 1 ns
+TMAX = "25p"
+
+# Path runs: a normal conversion of NORMAL_INTERVAL, and a calibration's first STOP edge at CAL_FIRST
+NORMAL_INTERVAL = 3e-9
+CAL_FIRST = 3e-9
+
+# Channel run: T0 rises 2 to 22, as the lsb bench takes them
+CHANNEL_RISES = (2, 22)
+
+RING_PROBES = ["xdut.xcore.t0", "xdut.xcore.t1", "xdut.xcore.t2", "xdut.xcore.t3", "xdut.spkn", "xdut.s", "stop"]
+STAGE = "xstage"
+NOISE_DEVICES = {
+    "q": [("xn1", "nfet"), ("xn2", "nfet"), ("xk1", "nfet"), ("xk2", "pfet")],
+    "qb": [("xp3", "pfet"), ("xp4", "pfet"), ("xk3", "nfet"), ("xk4", "pfet")],
+}
+THRESHOLD_STEP = 0.01
+NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+
+
+BEGUN = time.perf_counter()
+
+
+def log(text):
+    print(f"model: {text} ({time.perf_counter() - BEGUN:.0f} s)", file=sys.stderr, flush=True)
+
+
+def deck(body, header, netlist, title):
+    """A bench deck around signoff's models and cells, its own includes dropped, the corner's parameters restated."""
+    text = (ROOT / "benches" / body).read_text()
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/benches/spad.sp"]
+    if re.search(r"(?im)^x\S*\s.*\slevelstamp\s*$", text):
+        lines.append(f".include {ROOT}/spice/levelstamp.sp")
+        if not re.search(r"(?im)^\.subckt\s+core\s", Path(netlist).read_text()):
+            lines.append(f".include {ROOT}/spice/core.sp")
+    for line in text.splitlines()[1:]:
+        if not line.lower().startswith(".include"):
+            lines.append(line)
+    lines += [line for line in Path(header).read_text().splitlines() if line.startswith(".param")]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def printed(simulator, expression):
+    """The value that ngspice prints for one expression."""
+    start = len(simulator.lines)
+    simulator.command(f"print {expression}")
+    for line in simulator.lines[start:]:
+        match = re.match(rf"\s*\S+\s*=\s*{NUMBER}\s*$", line)
+        if match:
+            return float(match[1])
+    raise SimulationError(f"no value printed for {expression}")
+
+
+def vectors(simulator, names):
+    return simulator.vector("time"), {name: simulator.vector(name) for name in names}
+
+
+def first(times, what):
+    if len(times) == 0:
+        raise MeasurementError(f"no {what} in the run")
+    return float(times[0])
+
+
+# Ring runs
+
+def ring_transitions(simulator, vddro):
+    time, probe = vectors(simulator, RING_PROBES)
+    nodes = [probe[f"xdut.xcore.t{node}"] for node in range(4)]
+    photon = first(conversions.crossings(time, probe["xdut.spkn"], simulator.vdd / 2, False), "fall of SPKN")
+    return model.transitions(time, nodes, vddro / 2) - photon, photon, time, probe
+
+
+def completed(simulator, vddro):
+    """Transitions completed from reset, modulo 8, from the ring nodes at the end of a run.
+
+    A transition caught at the freeze resolves slowly, so a node may still be on its way to a
+    rail. Its side of mid-rail decides, which moves the bisected edge by far less than its step."""
+    bits = [int(simulator.vector(f"xdut.xcore.t{node}")[-1] > vddro / 2) for node in range(4)]
+    state = "".join(str(bit) for bit in bits)
+    if state not in model.JOHNSON:
+        raise MeasurementError(f"the ring settled in {state}, not a Johnson state")
+    return (model.JOHNSON.index(state) - 4) % model.STATES
+
+
+def ring_run(simulator, vddro, stop_delay):
+    """Stage durations, start and freeze of the ring at one VDDRO, started and stopped by the trigger."""
+    simulator.command(f"alter vddro dc = {vddro}")
+    simulator.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} 1 30p 30p 1n 2 ]")
+    simulator.command("delete all")
+    simulator.command(f"stop when time > {PHOTON + STEP:.6e}")
+    simulator.command(f"tran 10p 1u 0 {TMAX}")
+
+    # Map the free-running ring
+    needed = model.STATES * (MAPPED + 1) + 1
+    while True:
+        times, photon, _, _ = ring_transitions(simulator, vddro)
+        if len(times) >= needed:
+            break
+        if simulator.time() > PHOTON + 60e-9:
+            raise MeasurementError(f"the ring made {len(times)} transitions in 60 ns at VDDRO {vddro} V")
+        simulator.pause_after(simulator.time() + STEP)
+    times = times[:needed]
+    durations = model.state_durations(times)
+    start = model.effective_start(times, durations)
+    stage_delay = float(durations.mean())
+    log(f"VDDRO {vddro} V: stage delay {stage_delay * 1e12:.2f} ps, start {start * 1e12:.1f} ps, "
+        f"states {' '.join(f'{value * 1e12:.1f}' for value in durations)} ps")
+
+    # Probe once for the transitions that a STOP completes, then bisect the next one's STOP time
+    def due(number):
+        return start + float(np.sum(np.resize(durations, number - 1)))
+
+    def outcome(stop, near):
+        def work(child):
+            child.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} {photon + stop:.9e} 30p 30p 1n 2 ]")
+            child.pause_after(photon + stop + stop_delay + max(SETTLE * stage_delay, 2e-9))
+            return [completed(child, vddro)]
+        state = int(simulator.fork(work)[0])
+        return near + (state - near + 4) % model.STATES - 4
+
+    target = needed
+    while photon + due(target) - stop_delay - PROBE_LEAD * stage_delay - FORK_LEAD < simulator.time() + FORK_LEAD:
+        target += 1
+    probe_stop = due(target) - stop_delay - PROBE_LEAD * stage_delay
+    simulator.pause_after(photon + probe_stop - 2 * FORK_LEAD)
+    done = outcome(probe_stop, target)
+    low, high = probe_stop - 0.3 * stage_delay, probe_stop + due(done + 1) - due(done) + 0.3 * stage_delay
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        low, high = (low, middle) if outcome(middle, done + 1) > done else (middle, high)
+    edge = (low + high) / 2
+    if min(edge - probe_stop + 0.3 * stage_delay, probe_stop + due(done + 1) - due(done) + 0.3 * stage_delay - edge) < 0.02 * stage_delay:
+        raise MeasurementError(f"transition {done + 1} does not change inside the bisection window at VDDRO {vddro} V")
+    freeze = due(done + 1) - edge
+    log(f"VDDRO {vddro} V: transition {done + 1} completes for STOP up to {freeze * 1e12:.1f} ps before it")
+    return {"vddro": vddro, "stage_delay": stage_delay, "durations": durations.tolist(),
+            "shares": (durations / stage_delay).tolist(), "start": start, "freeze": freeze}
+
+
+# Path runs
+
+def edge_after(time, values, level, rising, after, what):
+    found = conversions.crossings(time, values, level, rising)
+    return first(found[found > after], what)
+
+
+def path_delays(simulator):
+    """Trigger delays from SPKN and STOP to S, and the calibration mode's difference, on quench and trigger alone.
+
+    The stop flip-flop sees the same D and load in both modes, so the calibration stop delay is
+    the normal one plus the difference of the STOP-to-STOPCLK delays, taken at the first STOP
+    edge of a calibration. That edge comes after a long idle, as the 16th does after a 50 ns STOP
+    period, and the run needs no 16 periods."""
+    half = simulator.vdd / 2
+    probes = ["spkn", "s", "stop", "xtrigger.stopclk"]
+
+    # Normal mode
+    simulator.command("alter vcal_in dc = 0")
+    simulator.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} {PHOTON + NORMAL_INTERVAL:.6e} 30p 30p 1n 2 ]")
+    simulator.command("delete all")
+    simulator.command(f"tran 10p {PHOTON + NORMAL_INTERVAL + 2e-9:.6e} 0 {TMAX}")
+    time, probe = vectors(simulator, probes)
+    photon = first(conversions.crossings(time, probe["spkn"], half, False), "fall of SPKN")
+    stop = first(conversions.crossings(time, probe["stop"], half, True), "rise of STOP")
+    start = edge_after(time, probe["s"], half, True, photon, "rise of S") - photon
+    end = edge_after(time, probe["s"], half, False, stop, "fall of S") - stop
+    clock = edge_after(time, probe["xtrigger.stopclk"], half, True, stop, "rise of STOPCLK") - stop
+
+    # Calibration mode from its first STOP edge, CAL set while R is high
+    simulator.command(f"alter vcal_in dc = {simulator.vdd}")
+    simulator.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} {CAL_FIRST:.6e} 30p 30p 1n 2 ]")
+    simulator.command("delete all")
+    simulator.command(f"tran 10p {CAL_FIRST + 2e-9:.6e} 0 {TMAX}")
+    time, probe = vectors(simulator, probes)
+    edge = first(conversions.crossings(time, probe["stop"], half, True), "rise of STOP in calibration")
+    cal_start = edge_after(time, probe["s"], half, True, edge, "rise of S in calibration") - edge
+    cal_clock = edge_after(time, probe["xtrigger.stopclk"], half, True, edge, "rise of STOPCLK in calibration") - edge
+    simulator.command("alter vcal_in dc = 0")
+    cal_end = end + cal_clock - clock
+    found = {"start": start, "stop": end, "cal_start": cal_start, "cal_stop": cal_end,
+             "calibration_shift": (cal_end - end) - (cal_start - start)}
+    log("paths: " + ", ".join(f"{name} {value * 1e12:.2f} ps" for name, value in found.items()))
+    return found
+
+
+# Noise and mismatch of one stage
+
+def kit_coefficients(header):
+    """Threshold mismatch coefficients (V um) of nfet_01v8 and pfet_01v8 from the kit that the header includes."""
+    for line in Path(header).read_text().splitlines():
+        match = re.match(r"\.include\s+(\S*models_global\.spice)", line)
+        if match:
+            text = Path(match[1]).read_text()
+            found = {}
+            for kind in ["nfet", "pfet"]:
+                value = re.search(rf"sw_mm_vth0_sky130_fd_pr__{kind}_01v8\s*=\s*{NUMBER}", text)
+                if not value:
+                    raise MeasurementError(f"no mismatch coefficient of {kind}_01v8 in {match[1]}")
+                found[kind] = float(value[1])
+            return found
+    raise MeasurementError("the header includes no models_global.spice")
+
+
+def stage_noise(simulator, vddro, coefficients):
+    """Drive current, noise and threshold sensitivity of one stage at its switching point."""
+    for source in ["vddro", "ven", "va"]:
+        simulator.command(f"alter {source} dc = {vddro}")
+    for source in ["vhold_q", "vhold_qb"]:
+        simulator.command(f"alter {source} dc = {vddro / 2}")
+    simulator.command("op")
+    current = {"q": -printed(simulator, "i(vhold_q)"), "qb": printed(simulator, "i(vhold_qb)")}
+    if min(current.values()) <= 0:
+        raise MeasurementError(f"the stage does not drive its outputs at VDDRO {vddro} V: {current}")
+
+    # Noise current into each output
+    spectra = {}
+    for node, source in [("q", "iprobe_q"), ("qb", "iprobe_qb")]:
+        simulator.command("destroy all")
+        simulator.command(f"noise v({node}) {source} dec 20 1e6 1e11")
+        simulator.command("setplot noise1")
+        spectra[node] = (simulator.vector("frequency"), simulator.vector("inoise_spectrum"))
+
+    # Threshold steps, one device at a time
+    sensitivities = []
+    for node, devices in NOISE_DEVICES.items():
+        for name, kind in devices:
+            device = f"@m.{STAGE}.{name}.msky130_fd_pr__{kind}_01v8"
+            base = printed(simulator, f"{device}[delvto]")
+            width, length = printed(simulator, f"{device}[w]") * 1e6, printed(simulator, f"{device}[l]") * 1e6
+            simulator.command(f"alter {device}[delvto] = {base + THRESHOLD_STEP}")
+            simulator.command("op")
+            moved = -printed(simulator, "i(vhold_q)") if node == "q" else printed(simulator, "i(vhold_qb)")
+            simulator.command(f"alter {device}[delvto] = {base}")
+            slope = (moved - current[node]) / THRESHOLD_STEP
+            sensitivities.append((slope, model.sigma_vth(kind, width, length, coefficients[kind])))
+    return current, spectra, sensitivities
+
+
+def noise_runs(simulator, fit, coefficients):
+    found = []
+    for vddro in NOISE_VDDRO:
+        current, spectra, sensitivities = stage_noise(simulator, vddro, coefficients)
+        stage_delay = model.stage_delay_at(fit, vddro)
+        drive = current["q"] + current["qb"]
+
+        # Both outputs move at once, so the crossing sees their noise charges over their summed currents
+        sigmas = [model.transition_jitter(*spectra[node], drive, stage_delay) for node in spectra]
+        transition_sigma = math.hypot(*sigmas)
+        spread = model.delay_spread(sensitivities, drive)
+        found.append({"vddro": vddro, "current": current, "transition_sigma": transition_sigma, "spread": spread,
+                      "jitter_100ns": model.accumulated_jitter(transition_sigma, stage_delay)})
+        log(f"VDDRO {vddro} V: drive {current['q'] * 1e6:.0f} and {current['qb'] * 1e6:.0f} uA, transition "
+            f"jitter {transition_sigma * 1e15:.1f} fs, stage spread {spread * 100:.2f}%")
+    return found
+
+
+# Whole channel at 1.8 V
+
+def channel_lsb(simulator):
+    """The LSB from T0 rises 2 to 22 of the whole channel at 1.8 V, as the lsb bench takes it."""
+    simulator.command(f"alter vddro dc = {CHANNEL_VDDRO}")
+    simulator.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} 1 30p 30p 1n 2 ]")
+    simulator.command("delete all")
+    simulator.command(f"stop when time > {PHOTON + 16e-9:.6e}")
+    simulator.command("tran 10p 1u 0 1n")
+    low, high = CHANNEL_RISES
+    while True:
+        rises = conversions.crossings(simulator.vector("time"), simulator.vector("xdut.xcore.t0"), CHANNEL_VDDRO / 2, True)
+        if len(rises) >= high:
+            break
+        if simulator.time() > PHOTON + 60e-9:
+            raise MeasurementError(f"T0 rose {len(rises)} times in 60 ns of the channel run, {high} are needed")
+        simulator.pause_after(simulator.time() + STEP / 2)
+    return (rises[high - 1] - rises[low - 1]) / (high - low) / model.STATES
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+        corner_vddro = float(os.environ["SIGNOFF_VDDRO"])
+    except (KeyError, ValueError) as error:
+        print(f"model: {error} is not set or not a number; run this through signoff", file=sys.stderr)
+        return 1
+    log(f"corner {corner}")
+    try:
+        simulator = Simulator(log=folder / "ngspice.log")
+        simulator.vdd = vdd
+        for setting in ["num_threads=1", "ng_nomodcheck", "ngbehavior=hsa"]:
+            simulator.command(f"set {setting}")
+
+        # Trigger paths in both modes on quench and trigger alone
+        (folder / "model_paths.sp").write_text(deck("model_paths.sp", header, netlist, "model trigger paths"))
+        simulator.command(f"source {folder / 'model_paths.sp'}")
+        simulator.command("save v(spkn) v(s) v(stop) v(xtrigger.stopclk)")
+        paths = path_delays(simulator)
+
+        # Ring runs on the channel without its assembler
+        (folder / "model_ring.sp").write_text(deck("model_ring.sp", header, netlist, "model ring"))
+        simulator.command(f"source {folder / 'model_ring.sp'}")
+        simulator.command("save " + " ".join(f"v({name})" for name in RING_PROBES))
+        rings = [ring_run(simulator, vddro, paths["stop"]) for vddro in RING_VDDRO]
+        fit = model.fit_stage_delay([run["vddro"] for run in rings], [run["stage_delay"] for run in rings])
+
+        # The whole channel at 1.8 V, as the lsb bench runs it, its assembler idle
+        (folder / "model_channel.sp").write_text(conversions.deck(header, netlist))
+        simulator.command(f"source {folder / 'model_channel.sp'}")
+        simulator.command("save v(xdut.xcore.t0)")
+        conversions.Channel(simulator, vdd).place(1.0, 1.0 + conversions.LATCH_WAIT)
+        transistor_lsb = channel_lsb(simulator)
+        log(f"channel at {CHANNEL_VDDRO} V: LSB {transistor_lsb * 1e12:.2f} ps")
+
+        # One stage at its switching point
+        (folder / "model_noise.sp").write_text(deck("model_noise.sp", header, netlist, "model stage noise"))
+        simulator.command(f"source {folder / 'model_noise.sp'}")
+        noise = noise_runs(simulator, fit, kit_coefficients(header))
+    except (SimulationError, MeasurementError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # Model figures
+    parameters = {"corner": corner, "vddro": corner_vddro, "fit": fit, "rings": rings, "noise": noise,
+                  "calibration_shift": paths["calibration_shift"], "paths": paths, "transistor_lsb": transistor_lsb}
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
+    try:
+        model_lsb = model.stage_delay_at(fit, CHANNEL_VDDRO)
+        worst = []
+        for vddro in model.CALIBRATION_VDDRO:
+            ring = model.with_mismatch(model.ring_at(parameters, vddro))
+            errors, code_cal = model.conversion_errors(ring)
+            log(f"VDDRO {vddro} V: code_cal {code_cal}, offset {ring.offset_lsb():.2f} LSB, "
+                f"calibration offset {ring.offset_lsb(True):.2f} LSB, worst error {model.worst(errors):+.3f} LSB")
+            worst.append(model.worst(errors))
+        jitter = model.ring_at(parameters, corner_vddro)
+        jitter_ps = model.accumulated_jitter(jitter.transition_sigma, jitter.stage_delay) * 1e12
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"model_lsb_ps = {model_lsb * 1e12:.3f}")
+    print(f"transistor_lsb_ps = {transistor_lsb * 1e12:.3f}")
+    print(f"lsb_error_pct = {abs(model_lsb / transistor_lsb - 1) * 100:.4g}")
+    print(f"cal_error_lsb = {abs(model.worst(worst)):.4g}")
+    print(f"jitter_ps = {jitter_ps:.4g}")
+    print("jitter_ps is an estimate from .noise of one stage at its switching point", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
