@@ -137,3 +137,47 @@ and a missed limit is recorded before the target fails.
    * - ``make density``
      - ``results/density_CORNER.txt``: 100,000 seeded photons uniform over the full scale at the
        corner of each recorded sweep, DNL by fine code against the sweep's
+
+Results
+-------
+
+These figures come from the model, with its parameters from the extracted core, as printed by
+``signoff sim signoff/levelstamp.toml model --corner CORNER``. The ss_cold run was made with a
+20 ps maximum step, three mapped periods and six stage delays before the ring is read, before the
+bench was trimmed to its present cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model LSB at 1.8 V
+     - Transistor LSB at 1.8 V
+     - ``lsb_error_pct``
+     - ``cal_error_lsb``
+     - ``jitter_ps`` (estimate)
+   * - tt
+     - 113.67 ps
+     - 113.61 ps
+     - 0.06
+     - 1.75 (missed, at VDDRO 1.98 V)
+     - 1.62
+   * - ss_cold
+     - 130.23 ps
+     - 130.23 ps
+     - 0.002
+     - 1.06
+     - 2.38
+   * - ff_cold
+     - 98.86 ps
+     - 98.68 ps
+     - 0.19
+     - 3.29 (missed)
+     - 1.42
+
+The calibrated error is set by the channel offset. At tt the zero-interval code sits 0.3 LSB
+(VDDRO 1.5 V) to 1.2 LSB (1.98 V) below the assembler's ``OFFSET`` of 0, and the model converts
+within 0.94 LSB at 1.5 V and 1.75 LSB at 1.98 V (``results/calib_tt_1.5.txt`` and
+``results/calib_tt_1.98.txt``). The full-scale INL at tt and 1.8 V is 0.16 LSB
+(``results/inl_tt.txt``), set by the short state after T0 rises and the long state after T3
+falls. The code density at ff_cold (``results/density_ff_cold.txt``) gives fine-code DNL within
+0.2 LSB, within 0.14 LSB of the recorded sweep, which resolves 0.125 LSB.

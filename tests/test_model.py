@@ -233,7 +233,7 @@ def test_code_density_of_an_uneven_ring():
     shares = np.ones(8)
     shares[3], shares[7] = 1.25, 0.75
     counts, dnl = model.code_density(even_ring(shares=shares), 20000)
-    fine = np.arange(1, model.FULL_SCALE) % 8
+    fine = model.DENSITY_CODES % 8
     assert np.mean(dnl[fine == 4]) == pytest.approx(0.25, abs=0.05)
     assert np.mean(dnl[fine == 0]) == pytest.approx(-0.25, abs=0.05)
 
@@ -277,7 +277,8 @@ def parameters():
 def test_ring_at_reads_parameters(tmp_path):
     ring = model.ring_at(parameters(), 1.8)
     assert ring.stage_delay == pytest.approx(STAGE)
-    assert ring.offset_lsb() == pytest.approx(-1.0)
+    assert ring.offset_lsb() == pytest.approx(0.0)
+    assert ring.offset_lsb(calibration=True) == pytest.approx(0.0)
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(parameters()))
     assert model.read_parameters(path)["corner"] == "tt"
