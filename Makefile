@@ -9,7 +9,7 @@ TEMP ?=
 corner_of = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter $(1),ss),ss_hot),$(if $(filter $(1),ff),ff_cold),$(error unknown CORNER $(1)))
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup build tables sim sweep layout corners test clean
+.PHONY: setup build tables sim sweep layout corners flow test clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -44,6 +44,12 @@ corners: setup build
 # The drawing writes build/layout/core.gds and extracts it to build/extracted/core.spice
 layout: setup
 	$(PYTHON) layout/core.py
+
+# The flow runs in build/flow and redraws doc/assembler_layout.png from that run
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+flow:
+	$(PYTHON) -m levelstamp.flow --work build/flow
+	$(KLAYOUT_PYTHON) flow/layout_png.py build/flow/results/sky130hd/assembler/base/6_final.gds doc/assembler_layout.png
 
 test: setup build layout
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,34 @@
+# levelstamp assembler on sky130hd
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_ROOT := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = assembler
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/assembler.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export ASSEMBLER_SDC := $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.60
+
+# Legalisation
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
+export PRE_CTS_TCL = $(FLOW_DIR)/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
+
+# Repair after the tree in POST_CTS_TCL, once the ports count from its arrival
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1

@@ -128,6 +128,43 @@ own drawn wiring (about 10 fF on SET, 7 fF on RESET and 21 fF on CK0).
 | | 101.5 ps | ff_cold, same run |
 | load of each ring node, wiring, gate and junction | 30.7 to 31.4 fF, spread 2.1% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice`, also `tests/test_node_balance.py` |
 
+## Assembler flow
+
+![assembler layout](doc/assembler_layout.png)
+
+The assembler is placed and routed on sky130hd by the stock OpenROAD-flow-scripts flow in
+`$FLOW_HOME`, on whatever `rtl/assembler.sv` holds. You run it with `make flow`, which calls
+`python3 -m levelstamp.flow`. Yosys reads the SystemVerilog through `read_slang`. The flow
+repairs the design at a slow corner (ss, 100 C, 1.60 V) and a fast corner (ff, -40 C, 1.95 V)
+together, with the settings in `flow/config.mk`. Once it has finished, the script loads each
+corner alone in OpenSTA with the routed netlist, the parasitics that OpenRCX extracted from the
+routing and a derate of 5% on cells and nets, and reports the worst setup and hold slack over
+both corners.
+
+The clock period is 10 ns. Port budgets count from the mean arrival of the clock tree at the
+registers (`/opt/signoff/sdc.tcl`), so the flow reads the constraints again once the tree is
+built and repairs timing after that. `flow/constraint.sdc` gives the input and output budgets
+with their reasons.
+
+| figure (bench `flow`, row) | limit | value |
+|---|---|---|
+| routing DRC, antenna and KLayout DRC violations (flow_violations) | 0 | 0 |
+| worst setup slack (flow_setup) | 0 ns | 4.497 ns, slow corner (fast 5.378) |
+| worst hold slack (flow_hold) | 0 ns | 0.114 ns, fast corner (slow 0.449) |
+
+The figures are from `signoff sim signoff/levelstamp.toml flow --corner tt` on the RTL of this
+tree, which gave 130 cells on a die of 50.6 um by 50.6 um. The picture above was drawn by
+`flow/layout_png.py` from `6_final.gds` of the `make flow` run on the same RTL, which gave the
+same figures. The violations add up the detailed router's DRC count (from its log and its final
+report), the nets or pins that `check_antennas` finds on `6_final.odb`, and the markers of the
+flow's KLayout DRC (its `make drc`). A report that is missing or cannot be read stops the script
+with an error, and no figure is printed. The flow's own `make lvs` fails as installed and is not
+used. The bench takes about 2.5 minutes on two threads.
+
+Everything that the flow writes goes to `build/flow/` (or to the bench's run folder under
+`build/signoff/`). Beside the flow's own `logs/`, `reports/` and `results/` you find `flow.log`,
+`drc.log`, `antenna.log`, and `timing_slow.log` and `timing_fast.log` with the worst paths.
+
 ## Set-up
 
 On a fresh machine these two commands do all the set-up. Each installs the Python packages
@@ -149,6 +186,7 @@ Other targets:
 | `make sweep CORNER=ff` | the stop sweep in LSB/8 steps at one corner, recorded in `results/sweep_CORNER.csv` |
 | `make layout` | draws and extracts the core, see Core layout |
 | `make corners` | the lsb, convert and counter benches at the crossed process and passive corners, into `doc/corners_table.rst` |
+| `make flow` | the assembler's flow on sky130hd and its timing, see Assembler flow |
 
 ## Sign-off
 
@@ -189,6 +227,7 @@ Process skews and passives against the transistors are run outside CI by `make c
 | `spice/` | one subcircuit a block: quench, trigger, ring, comparator, levelshift, toggle, and the parents core and levelstamp |
 | `benches/` | ngspice decks of the sign-off benches, their fixture and the bench SPAD model |
 | `rtl/`, `tb/` | the code assembler and its one-vector wrapper for d_cosim |
+| `flow/` | the assembler's flow configuration, constraints, OpenSTA and OpenROAD scripts and the layout picture's script |
 | `layout/` | the gdstk script that draws the core |
 | `levelstamp/` | the conversion benches, Python measurements (DNL, carry residual, bubbles, counter miscounts, ring node loads), the crossed-corner runner, the sweep recorder and the sizing tables |
 | `corners/` | the configuration of the crossed corners, run by `make corners` |
