@@ -11,6 +11,7 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/assembler.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export ASSEMBLER_SDC := $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA = 1
 
 # Corners
 export CORNERS = slow fast
@@ -18,8 +19,12 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
+
+# Keep the pins 4 um clear of the core, because a met4 stripe that ends at the core's edge puts
+# its met3 via pads within 0.3 um of a side pin on a small die, which only KLayout's DRC sees
+export CORE_MARGIN = 4
 
 # Legalisation
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl

@@ -149,11 +149,11 @@ with their reasons.
 | figure (bench `flow`, row) | limit | value |
 |---|---|---|
 | routing DRC, antenna and KLayout DRC violations (flow_violations) | 0 | 0 |
-| worst setup slack (flow_setup) | 0 ns | 4.497 ns, slow corner (fast 5.378) |
-| worst hold slack (flow_hold) | 0 ns | 0.114 ns, fast corner (slow 0.449) |
+| worst setup slack (flow_setup) | 0 ns | 4.505 ns, slow corner (fast 5.380) |
+| worst hold slack (flow_hold) | 0 ns | 0.121 ns, fast corner (slow 0.468) |
 
 The figures are from `signoff sim signoff/levelstamp.toml flow --corner tt` on the RTL of this
-tree, which gave 130 cells on a die of 50.6 um by 50.6 um. The picture above was drawn by
+tree, which gave 129 cells on a die of 50.0 um by 50.0 um. The picture above was drawn by
 `flow/layout_png.py` from `6_final.gds` of the `make flow` run on the same RTL, which gave the
 same figures. The violations add up the detailed router's DRC count (from its log and its final
 report), the nets or pins that `check_antennas` finds on `6_final.odb`, and the markers of the
