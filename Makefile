@@ -9,7 +9,7 @@ TEMP ?=
 corner_of = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter $(1),ss),ss_hot),$(if $(filter $(1),ff),ff_cold),$(error unknown CORNER $(1)))
 AT := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup build tables sim sweep layout corners datasheet test clean
+.PHONY: setup build tables sim sweep layout corners flow datasheet test clean
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -48,6 +48,12 @@ layout: setup
 # Take the last whole signoff runs into results/signoff when there are any, then write the datasheet
 datasheet: setup
 	$(PYTHON) -m levelstamp.datasheet $(if $(wildcard build/signoff/levelstamp/report.json),--record build/signoff)
+
+# The flow runs in build/flow and redraws doc/assembler_layout.png from that run
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+flow:
+	$(PYTHON) -m levelstamp.flow --work build/flow
+	$(KLAYOUT_PYTHON) flow/layout_png.py build/flow/results/sky130hd/assembler/base/6_final.gds doc/assembler_layout.png
 
 test: setup build layout
 	$(PYTHON) -m pytest -q tests
