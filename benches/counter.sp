@@ -50,7 +50,7 @@ cwire_rb rb 0 8f
 
 * level shifter and toggle stage 0, loaded by toggle stage 1 and the assembler's inputs
 xshift t3 tb3 ck0 vdd_shift 0 levelshift
-xtoggle0 ck0 rb q0 qb0 vdd_toggle 0 toggle
+xtoggle0 ck0 rb q0 qb0 vdd_toggle 0 toggle_fast
 xtoggle1 qb0 rb q1 qb1 vdd 0 toggle
 cwire_ck0 ck0 0 1f
 cwire_q0 qb0 0 1f

@@ -22,7 +22,7 @@ cwire_inb inb 0 2f
 vreset_in reset_in 0 {vdd}
 xdrive_resetb reset_in 0 0 vbench vbench rb sky130_fd_sc_hd__inv_2
 xshift in inb ck0 vdd 0 levelshift
-xtoggle0 ck0 rb q0 qb0 vdd 0 toggle
+xtoggle0 ck0 rb q0 qb0 vdd 0 toggle_fast
 cwire_ck0 ck0 0 1f
 xload_ck0 ck0 0 0 vbench vbench load_ck0 sky130_fd_sc_hd__inv_1
 

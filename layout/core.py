@@ -87,7 +87,7 @@ def flatten(circuits, name, mapping, path, devices):
 
 def core_devices():
     spice = ROOT / "spice"
-    circuits = read_subcircuits(spice / f"{cell}.sp" for cell in ("core", "ring", "comparator", "levelshift", "toggle"))
+    circuits = read_subcircuits(spice / f"{cell}.sp" for cell in ("core", "ring", "comparator", "levelshift", "toggle", "toggle_fast"))
     ports = circuits["core"]["ports"]
     devices = []
     flatten(circuits, "core", {port: port for port in ports}, "", devices)

@@ -62,6 +62,30 @@ def transitions(time, nodes, level):
     return np.array([moment for moment, _, _ in events])
 
 
+def count_transitions(time, nodes, level):
+    """Johnson transitions of T0 to T3 from reset to the end of a run.
+
+    A crossing that the next crossing of the same node undoes, a transition caught at the freeze
+    and regenerated back, counts as none."""
+    events = []
+    for node, values in enumerate(nodes):
+        values = np.asarray(values)
+        if len(values) != len(time) or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"T{node} is missing or garbled")
+        events += [(moment, node, False) for moment in crossings(time, values, level, False)]
+        events += [(moment, node, True) for moment in crossings(time, values, level, True)]
+    kept = []
+    for moment, node, rising in sorted(events):
+        if kept and kept[-1][1] == node and kept[-1][2] != rising:
+            kept.pop()
+        else:
+            kept.append((moment, node, rising))
+    for number, (moment, node, rising) in enumerate(kept, 1):
+        if node != (number - 1) % 4 or rising != (((number - 1) // 4) % 2 == 1):
+            raise MeasurementError(f"transition {number} at {moment:.4e} s moves T{node} out of Johnson order")
+    return len(kept)
+
+
 def state_durations(times, skip=1):
     """Mean duration of each of the eight states over the whole periods after the first skip.
 

@@ -104,15 +104,15 @@ def ring_transitions(simulator, vddro):
 
 
 def completed(simulator, vddro):
-    """Transitions completed from reset, modulo 8, from the ring nodes at the end of a run.
+    """Transitions completed from reset, counted on the ring nodes over the whole run.
 
-    A transition caught at the freeze resolves slowly, so a node may still be on its way to a
-    rail. Its side of mid-rail decides, which moves the bisected edge by far less than its step."""
-    bits = [int(simulator.vector(f"xdut.xcore.t{node}")[-1] > vddro / 2) for node in range(4)]
-    state = "".join(str(bit) for bit in bits)
-    if state not in model.JOHNSON:
-        raise MeasurementError(f"the ring settled in {state}, not a Johnson state")
-    return (model.JOHNSON.index(state) - 4) % model.STATES
+    The stop path and the ring's enable take several stage delays at a fast VDDRO, so the phase
+    alone (modulo 8) can name the wrong period. A transition caught at the freeze may cross
+    mid-rail and fall back; such a pair of crossings counts as none. A transition still on its
+    way to a rail at the end counts on the side of mid-rail that it has reached."""
+    time = np.asarray(simulator.vector("time"))
+    nodes = [np.asarray(simulator.vector(f"xdut.xcore.t{node}")) for node in range(4)]
+    return model.count_transitions(time, nodes, vddro / 2)
 
 
 def ring_run(simulator, vddro, stop_delay):
@@ -149,7 +149,7 @@ def ring_run(simulator, vddro, stop_delay):
             child.pause_after(photon + stop + stop_delay + max(SETTLE * stage_delay, 2e-9))
             return [completed(child, vddro)]
         state = int(simulator.fork(work)[0])
-        return near + (state - near + 4) % model.STATES - 4
+        return state
 
     target = needed
     while photon + due(target) - stop_delay - PROBE_LEAD * stage_delay - FORK_LEAD < simulator.time() + FORK_LEAD:

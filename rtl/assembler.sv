@@ -1,16 +1,16 @@
 // levelstamp code assembler
 `timescale 1ps / 1ps
 
-// Offsets are the raw codes of a zero interval at tt. A calibration conversion starts and stops
-// through matched replica inverters. Its raw code reads 0.53 LSB over 16 T_STOP / LSB at tt,
-// which is the truncation's half LSB, so its offset is zero.
+// Offsets are the raw codes of a zero interval at tt, where the model bench reads -0.7 to -0.9 LSB
+// in normal mode and -0.3 to -0.4 LSB in calibration mode over VDDRO 1.5 to 1.98 V, because the
+// ring starts later after S rises than it stops after S falls.
 //
 // R must stay high for at least three clock periods. Its synchroniser then clears the wrap count
 // and the Q7 edge detector after the counter's reset has brought Q7 low, so that fall is never
 // counted. CAL may change only while R is high, because it is read directly at capture.
 module assembler #(
-    parameter int OFFSET = 0,
-    parameter int CAL_OFFSET = 0,
+    parameter int OFFSET = -1,
+    parameter int CAL_OFFSET = -1,
     parameter int STOP_PERIOD_PS = 50_000,
     parameter int WRAP_BITS = 5,
     localparam int CODE_BITS = 11,

@@ -22,6 +22,6 @@ xdummyb1 VSS TB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 
 xdummyb2 VSS TB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * counter stage 0
-xtoggle0 CK0 RB Q0 QB0 VDD VSS toggle
+xtoggle0 CK0 RB Q0 QB0 VDD VSS toggle_fast
 
 .ends core

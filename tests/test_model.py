@@ -308,6 +308,8 @@ def test_main_records_and_fails_on_missing_parameters(tmp_path, capsys):
 # The bench's readers of ngspice output
 
 class Printer:
+    vdd = 1.8
+
     def __init__(self, reply, vectors=None):
         self.lines, self.reply, self.vectors = [], reply, vectors or {}
 
@@ -328,16 +330,51 @@ def test_printed_value_and_missing_output():
         model_bench.printed(Printer(["i(vhold_q) = nonsense"]), "i(vhold_q)")
 
 
-def test_completed_reads_the_johnson_state():
-    def nodes(state):
-        return {f"xdut.xcore.t{node}": np.array([0.0, 1.5 * int(bit)]) for node, bit in enumerate(state)}
-    assert model_bench.completed(Printer([], nodes("1111")), 1.5) == 0
-    assert model_bench.completed(Printer([], nodes("0111")), 1.5) == 1
-    assert model_bench.completed(Printer([], nodes("1110")), 1.5) == 7
+def stepped_nodes(changes, time):
+    """Nodes T0 to T3 from reset (all high), each with its list of (time, level) changes."""
+    found = []
+    for node in range(4):
+        values = np.full(len(time), 1.5)
+        for moment, level in changes.get(node, []):
+            values[time >= moment] = level
+        found.append(values)
+    return found
+
+
+def test_count_transitions_over_a_period_and_a_half():
+    time = np.linspace(0, 20, 2001)
+    falls = {node: [(1 + node, 0.0)] for node in range(4)}
+    assert model.count_transitions(time, stepped_nodes(falls, time), 0.75) == 4
+    both = {node: [(1 + node, 0.0), (5 + node, 1.5)] for node in range(4)}
+    both[0].append((9, 0.0))
+    assert model.count_transitions(time, stepped_nodes(both, time), 0.75) == 9
+
+
+def test_count_transitions_drops_a_transition_that_falls_back():
+    time = np.linspace(0, 20, 2001)
+    changes = {node: [(1 + node, 0.0)] for node in range(3)}
+    changes[3] = [(4, 0.0), (4.5, 1.5)]
+    assert model.count_transitions(time, stepped_nodes(changes, time), 0.75) == 3
+
+
+def test_count_transitions_out_of_order_or_garbled_fails():
+    time = np.linspace(0, 20, 2001)
     with pytest.raises(MeasurementError):
-        model_bench.completed(Printer([], nodes("1010")), 1.5)
+        model.count_transitions(time, stepped_nodes({1: [(1, 0.0)]}, time), 0.75)
+    nodes = stepped_nodes({}, time)
+    nodes[2] = nodes[2][:-5]
+    with pytest.raises(MeasurementError):
+        model.count_transitions(time, nodes, 0.75)
+
+
+def test_completed_reads_the_whole_run():
+    time = np.linspace(0, 20, 2001)
+    changes = {node: [(1 + node, 0.0), (5 + node, 1.5)] for node in range(4)}
+    vectors = {f"xdut.xcore.t{node}": values for node, values in enumerate(stepped_nodes(changes, time))}
+    vectors["time"] = time
+    assert model_bench.completed(Printer([], vectors), 1.5) == 8
     with pytest.raises(SimulationError):
-        model_bench.completed(Printer([], {}), 1.5)
+        model_bench.completed(Printer([], {"time": time}), 1.5)
 
 
 def test_kit_coefficients(tmp_path):

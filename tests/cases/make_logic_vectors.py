@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from levelstamp import arithmetic  # noqa: E402
+from levelstamp import arithmetic, model  # noqa: E402
 
 HEADER = "# written by tests/cases/make_logic_vectors.py\n"
 CLOCK_PS = 10_000
@@ -60,12 +60,11 @@ class Writer:
             self.lsb = arithmetic.lsb_fs(self.code_cal, self.stop_period_ps) if self.code_cal else 0
         else:
             code, overflow = arithmetic.normal_code(raw, wraps, self.offset)
+            # The assembler rescales the offset-removed code, clipped to 11 bits
             if not self.code_cal:
                 self.time = 0
-            elif overflow or raw < self.offset:
-                self.time = arithmetic.time_ps(code, self.code_cal, self.stop_period_ps)
             else:
-                self.time = arithmetic.time_ps(raw, self.code_cal, self.stop_period_ps, self.offset)
+                self.time = arithmetic.time_ps(code, self.code_cal, self.stop_period_ps)
         return code, error, int(overflow)
 
     def convert(self, count, phase_bits, clock_bit, edges=(), latch_at=None, phase=0, check=True,
@@ -291,8 +290,9 @@ def main():
     here = Path(__file__).resolve().parent / "logic"
     here.mkdir(exist_ok=True)
 
-    # Product parameters
-    writer = Writer(0, 0, arithmetic.STOP_PERIOD_PS, seed=11)
+    # Product parameters, as the assembler source sets them
+    offset, cal_offset = model.assembler_offsets()
+    writer = Writer(offset, cal_offset, arithmetic.STOP_PERIOD_PS, seed=11)
     writer.reset(cal=0)
     decode(writer)
     modes(writer)
