@@ -41,7 +41,7 @@ xload_qb1 qb1 0 0 vbench vbench load_qb1 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vddro) i(vddro) v(xdut.t0) v(ck0) v(q1)
-tran 10p 88n 0 20p
+tran 10p 88n 0 25p
 
 * ring period over 20 periods, from the second rise of T0
 meas tran railro find v(vddro) at=1n
