@@ -75,7 +75,7 @@ MODEL_PARAMETERS = $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/parameters.json
 
 .PHONY: calib inl density
 # signoff sim exits non-zero on a missed row too, so the parameters file decides
-$(MODEL_PARAMETERS): | setup build
+$(MODEL_PARAMETERS): | setup build layout
 	-signoff sim $(CONFIG) model --corner $(MODEL_CORNER) $(AT) --out $(MODEL_RUN)
 	@test -f $@ || { echo "the model bench wrote no parameters"; exit 1; }
 

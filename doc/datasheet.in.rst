@@ -36,8 +36,8 @@ The corners of the figures below are tt (1.8 V, VDDRO 1.8 V, 27 C), ss_hot (VDD 
 0 C). A row that states VDDRO 1.8 V sets it at every corner. No figure is trimmed except the
 calibrated error.
 
-Ports
------
+Ports and timing rules
+----------------------
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ Ports
      - SPAD anode, quenched by a g5v0d10v5 NMOS
    * - VQ
      - input
-     - quench gate bias
+     - quench gate bias, 1.2 V
    * - STOP
      - input
      - a rising edge ends a conversion; in calibration mode STOP starts it as well
@@ -77,12 +77,77 @@ Ports
      - ripple counter of ring periods
    * - VDD, VDDRO, VSS
      - supply
-     - logic and ring supplies, ground
+     - 1.62 to 1.98 V, 1.5 to 1.98 V, ground
 
-@ASSEMBLER@
+The code assembler (``rtl/assembler.sv``) runs on its own 100 MHz clock and takes the channel's
+outputs as they are, with LATCH, R and Q7 each through a two-flop synchroniser.
 
-Timing rules
-------------
+.. list-table::
+   :header-rows: 1
+
+   * - assembler port
+     - direction
+     - function
+   * - clk
+     - input
+     - 100 MHz clock, free-running
+   * - rst_n
+     - input
+     - power-on reset, active low, asynchronous
+   * - r
+     - input
+     - the channel's R, clears the count of Q7 falls while high
+   * - cal
+     - input
+     - calibration mode, read at capture
+   * - latch, ph[3:0], ck0, q[7:0]
+     - input
+     - LATCH, PH, CK0 and Q of the channel
+   * - code[10:0]
+     - output
+     - normal mode: the raw code less OFFSET, clipped to 0 to 2047. Calibration mode: the calibration code less CAL_OFFSET, clipped the same way
+   * - code_valid
+     - output
+     - high from the capture until LATCH falls
+   * - phase_error
+     - output
+     - the T3 comparator differs from CK0 where T0 to T2 are not all equal
+   * - overflow
+     - output
+     - normal mode: Q7 fell during the conversion, and code reads 2047. Calibration mode: Q7 fell more than 31 times, and the channel is left uncalibrated
+   * - lsb_fs[29:0]
+     - output
+     - 16 T_STOP / code_cal in fs, rounded down, 0 while uncalibrated
+   * - time_ps[31:0]
+     - output
+     - ((2 code + 1) 16 T_STOP) / (2 code_cal) in ps, rounded down once, 0 while uncalibrated
+
+In calibration mode the falls of Q7 extend the code, so code_cal is 2048 times the number of
+falls plus the 11-bit code, less CAL_OFFSET (at most 65,535). A fall of Q7 that has reached
+the settled counter but not yet the wrap count is added at capture. Each later normal code is
+rescaled to time_ps with the code_cal in force at its capture. The model's ``time_ps`` and
+``lsb_fs`` in ``levelstamp/arithmetic.py`` give the same integers. The wrapper that the channel
+benches co-simulate (``tb/assembler_cosim.sv``) brings out code, code_valid, phase_error and
+overflow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - meaning
+   * - OFFSET
+     - -1
+     - raw code of a zero interval at tt, normal mode, from the model bench
+   * - CAL_OFFSET
+     - -1
+     - the same in calibration mode
+   * - STOP_PERIOD_PS
+     - 50,000
+     - T_STOP in ps. The widths of time_ps and lsb_fs follow from it
+   * - WRAP_BITS
+     - 5
+     - width of the count of Q7 falls
 
 .. list-table::
    :header-rows: 1
@@ -90,14 +155,34 @@ Timing rules
    * - rule
      - value
    * - R high
-     - at least 1 ns, and at least 150 ps after the last rising edge of CK0
+     - at least 1 ns, and at least 150 ps after the last rising edge of CK0 (the toggle stage's reset recovery at ss_hot, on the schematic). The assembler also needs R high for at least three periods of its clock (30 ns), so that its synchroniser clears the count after the counter's reset has brought Q7 low
    * - CAL
      - changes only while R is high
    * - shortest interval, SPKN falling to STOP rising
      - 537 ps at tt, 771 ps at ss_hot (photon bench)
+   * - Q7
+     - holds each level for more than three periods of the assembler's clock (128 ring periods are 36 ns at the fastest corner)
    * - code ready
-     - at the assembler's capture, at least two periods of its 100 MHz clock after LATCH rises
+     - code_valid rises on the third rising clock edge after LATCH rises, 20 to 30 ns at 100 MHz. The counter must have settled by then
+   * - time_ps ready
+     - 47 clock periods after code_valid rises. A normal capture before then restarts the rescaling, so time_ps belongs to the newer code
+   * - lsb_fs ready
+     - 32 clock periods after code_valid of a calibration conversion rises
 
+The logic bench (``python3 -m levelstamp.logic``) runs the assembler in Icarus against vectors
+that ``tests/cases/make_logic_vectors.py`` writes from the model's arithmetic. The vectors cover
+the decode of all sixteen phase states, the carry boundary, overflow, the rescaling, entering
+and leaving calibration mode under R, and R of three clocks at every phase after a conversion
+that ends with Q7 high. Q7's last edge is swept in 250 ps steps from 40 ns before LATCH to 15 ns
+after it, in both modes. The bench also checks every latency in the table above, and its reset
+test counts outputs that are still unknown after reset.
+
+A photon that arrives within the stop flip-flop's arming time reads either the code of that STOP
+edge or the code of the next one, unless it lands inside a window of femtoseconds to a few
+picoseconds where the flip-flop resolves late. The photon bench bisects the photon time onto the
+flip-flop's decision point and fits its resolving time constant. In the same run the time constant was 35.8 ps
+at tt and 76.9 ps at ss_hot, and the probability that a photon arriving uniformly within a 50 ns
+STOP period reads more than 1 LSB from both edges' codes was 3.7e-7 at tt and 4.6e-6 at ss_hot.
 
 Results
 -------
@@ -112,6 +197,16 @@ channel on the schematic with estimated wire loads. Stretch rows gate nothing.
 
 Rows not met: @UNMET@. Their reasons and the attempts made are listed in ``signoff/pending`` and
 ``doc/failures.rst``.
+
+.. figure:: datasheet_lsb.png
+
+   LSB (ring period / 8) against VDDRO at each corner, from the model with its parameters from
+   the extracted core.
+
+.. figure:: datasheet_calibrated.png
+
+   Worst error of 1,000 calibrated 60 ns intervals against VDDRO at each corner, from the model.
+   The dashed line is the 1.5 LSB limit.
 
 .. figure:: datasheet_dnl.png
 

@@ -27,8 +27,8 @@ Plan review
      - One calibration conversion spans 16 STOP periods, ended by a divide-by-16 of STOP in the
        trigger. The ring is reset before every conversion.
      - ``calmode`` bench (transistors, every corner) and the ``logic_bench`` row's
-       calibration vectors, which extend the code by up to 31 wraps. The ``calibrated`` model row is
-       pending.
+       calibration vectors, which extend the code by up to 31 wraps, and the ``calibrated`` model
+       row.
    * - 2
      - STOP fed straight into the start input starts on its falling edge, so calibration times
        the low phase and the LSB reads twice too large.
@@ -51,14 +51,15 @@ Plan review
      - Rescale with one integer rounding, time = ((2 code + 1 - 2 offset) 16 T_STOP) /
        (2 code_cal), in the assembler and in the model alike.
      - ``logic_bench`` row: the assembler's time and LSB against the model's integers for
-       calibration codes from 1 to 65,535. The ``calibrated`` row is pending.
+       calibration codes from 1 to 65,535, and the ``calibrated`` row, which rescales with the
+       same ``time_ps``.
    * - 5
      - A model fitted on one ring stage driven by a bench edge misses the ring's own input slope,
        an estimated 30% error against the 5% row.
      - moderate
      - The model's block simulation is the four-stage ring with its comparator and level-shifter
        loads.
-     - pending: ``model`` bench and its ``model_lsb`` row.
+     - ``model`` bench and its ``model_lsb`` row at every corner.
    * - 6
      - The start and stop path offset and the jitter's worst case were left out of the calibrated
        error budget.
@@ -66,8 +67,8 @@ Plan review
      - The interval is defined at the trigger's inputs, S comes from two identical flip-flops
        through one gate, the typical offset is a constant subtracted by the assembler, and its
        spread and the jitter are budgeted.
-     - pending: ``model`` bench (offset per corner from a transistor conversion) and the
-       ``jitter`` row.
+     - ``model`` bench (offset per corner and VDDRO from the channel's ring runs) and the
+       ``jitter`` stretch row.
    * - 7
      - With both conversions of the convert bench ending at the same ring phase the fine code
        cancels, so two swapped PH bits still read an error of 0.
@@ -130,13 +131,13 @@ Second review
        single-ended output buffer pulses CK0 and adds a whole ring period.
      - serious
      - The shifter's cross-coupled stage is sized so that it holds its state while IN and INB
-       stall together near mid-rail. The held-high node then only sags (to 1.0 V at ff_cold,
+       stall together near mid-rail. The held-high node then only sags (to 0.83 V at ff_cold,
        with the inputs 5% of VDDRO apart against the held state) and the single output buffer
        does not pulse, so no extra latch is fitted.
-     - The ``stall`` bench (no row, run with ``signoff sim``) held both states at every corner
-       with 1/1.2 um input and cross-coupled devices; it has not been run since they became
-       2.2/2.6 um (listed as shifter-stall-hold). The ``carry`` bench runs across both T3 edges
-       at every corner. A bisection of the stop time onto
+     - The ``stall`` bench (no row, run with ``signoff sim ... stall --corner C --at held=0`` and
+       ``held=1``) holds both states at every corner with the 2.2/2.6 um devices: the held-high
+       node sags to 0.83 V at ff_cold and CK0 moves by under 2 mV. The ``carry`` bench runs across
+       both T3 edges at every corner. A bisection of the stop time onto
        both T3 decision points in the ``carry`` bench is pending.
    * - S3
      - A Q7 wrap just before the stop reaches the assembler after LATCH, so the last wrap is lost
@@ -153,9 +154,11 @@ Second review
      - moderate
      - A second replica, matched to the first and to the quench inverter, drives a copy of the
        start mux and clock gate onto the stop clock in calibration mode, so start and stop pass
-       the same stages. CAL_OFFSET is 0.
+       the same stages. The ring's own start against its stop remains (case 19), and CAL_OFFSET
+       is -1.
      - ``calmode`` row at every corner, with both replica outputs probed before the first and
-       the 16th STOP edge. The model's share is pending.
+       the 16th STOP edge, and the model's calibration shift from the trigger paths in both
+       modes.
 
 Third review
 ------------
@@ -226,3 +229,58 @@ Third review
      - Each conversion now shares the ring's simulated history up to its own stop, which removed
        the flickers at the default tolerance, and the sweep's bubbles are a row of their own.
      - ``sweep_bubbles`` row at every corner, beside ``carry_bubbles``.
+
+Fourth review
+-------------
+
+The model, the full assembler and the flow were added after the core was drawn, and the cases
+below came up while they were checked against the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - At ss, 0 C, VDD 1.62 V and VDDRO 1.98 V the drawn toggle stage 0 missed every other count
+       behind a 1.15 GHz ring, and the channel read 56 LSB off.
+     - serious
+     - Toggle stage 0 is its own cell with its main devices twice as wide. Its margin is thin:
+       with a quarter more wiring on its nodes it fails again (listed as toggle-fast-margin).
+     - ``convert_ss_cold_low_vdd`` row (ss_hot at 0 C), ``counter_miscounts`` row, and the sf
+       crossing of ``make corners``.
+   * - 19
+     - The ring starts later after S rises than it stops after S falls, by 200 to 550 ps over
+       corners and VDDRO, so one fixed offset leaves up to 2.6 LSB at ff_cold and 1.98 V.
+     - serious
+     - S crosses into VDDRO on a cross-coupled pair timed by its NMOS edges, the pass gate that
+       makes SDD is twice as wide, and the assembler subtracts the typical offset (OFFSET and
+       CAL_OFFSET = -1). Not enough: ff_cold still reads 1.3 LSB beyond the other corners.
+     - ``calibrated`` row (model, missed at ff_cold, listed), ``calmode`` row (missed at ff_cold,
+       listed).
+   * - 20
+     - With VDDRO below the corner's value (ss_hot at 1.5 V) a T3 rise that the freeze
+       regenerates back still reaches the counter through the slow level shifter, and the code
+       reads 8 LSB high.
+     - serious
+     - None yet. No channel bench converts at VDDRO below a corner's value.
+     - Listed as carry-low-vddro.
+   * - 21
+     - The model bench named the kept transition from the frozen phase modulo 8, which names the
+       wrong period when the enable takes more than four stage delays (ss_hot, 1.98 V).
+     - moderate
+     - The bench counts the transitions on the ring nodes over the whole run, and a crossing that
+       the next crossing of the same node undoes counts as none.
+     - ``tests/test_model.py`` (a reverted transition, whole periods, garbled and out-of-order
+       nodes).
+   * - 22
+     - The core LSB bench read the ring period 3% long at a 1 ns maximum step, which hid 4 ps of
+       margin and made the planted comparator slip look caught.
+     - moderate
+     - The bench takes at most 25 ps a step. The slip now reads 145.5 ps, under the row, and
+       stays planted as a listed miss.
+     - ``lsb`` row of ``signoff/core.toml``, and its fault entry.

@@ -214,12 +214,46 @@ Counter lost every count in the drawn core
    wiring (2.2 um inputs, with the six dummies, 2.6 um cross-coupled PMOS, a 3.6/1.2 um output
    stage), and the toggle stage has its first sizes back.
 
+Counter lost counts at ss, 0 C and VDD 1.62 V
+   With VDDRO at 1.98 V and 0 C the ring runs at 1.15 GHz while toggle stage 0 runs on a 1.62 V
+   VDD at the slow corner, and the channel converted 56 LSB off. The drawn stage carries 10 to
+   14 fF of wiring on each of N1, N2 and N3. N2 was precharged only to 0.93 V in the short CK
+   low phase, its keeper then pulled it down, and the stage missed every other count. Halving
+   the stage's wiring in the extracted netlist fixed it, and so does a stage with its main
+   devices twice as wide. Toggle stage 0 is now its own cell (toggle_fast) with those sizes, and
+   the channel converts within 0.03 LSB at that corner. It costs 0.11 mW of VDD power at tt,
+   and with the stage's drawn wiring raised by a quarter the stage fails again at that corner,
+   so a compact drawing of the stage is still wanted.
+
+Core LSB bench read the period long
+   The core's LSB bench ran with a 1 ns maximum step and no digital co-simulation, so ngspice
+   took long steps between the ring's edges and the interpolated crossings read the period
+   about 3% long (117.2 ps against 113.6 ps at tt). The bench now takes at most 25 ps a step.
+   The first try at 20 ps ended with a time step too small at the last time point of the run.
+   The core's 135 ps goal is met at 131.3 ps (ss_hot), and the planted comparator slip, which the
+   longer reading had pushed over the 150 ps row, now reads 145.5 ps and is no longer caught.
+
 Calibration short with the drawn core
    With the drawn core the calibration code read 1.8 LSB short at tt, 2.9 at ss_hot and 3.5 at
-   ff_cold, where the schematic read within 0.53 LSB. Both replicas recover, so the shortfall is
-   the ring's own start against its stop: the enable drivers resized for the drawn node load start
-   the ring later than they stop it, by more LSB where the LSB is short. Not fixed; the EN and
-   ENB split needs balancing again for the drawn load.
+   ff_cold, where the schematic read within 0.53 LSB. Both replicas recover and the trigger
+   makes S exactly 16 STOP periods wide within 55 ps, so the shortfall is the ring's own start
+   against its stop. The first crossing of S into VDDRO started on an NMOS pull-down fighting a
+   PMOS whose gate sat at VDD, which is slow where VDD is below VDDRO, and stopped on the fast
+   PMOS edge. S now crosses on a cross-coupled pair whose NMOS pull-downs time both the start
+   and the stop, EN's branch is weaker so that EN rises after ENB falls, and the pass gate that
+   makes SDD is twice as wide so that SDD rises as fast as SBD into the larger pair. The ring's
+   start against its stop then spread over 0.5 LSB across the corners in a core-alone run, but
+   in the channel ff_cold still starts about 120 ps later than tt against its stop. The
+   calibration code reads within 0.92 LSB at tt with CAL_OFFSET = -1 and 2.64 LSB at ff_cold.
+   Not fixed.
+
+Channel offset over VDDRO and corners
+   The model's zero-interval offset is -0.6 to -1.1 LSB at tt, ss_hot and ss_cold over VDDRO 1.5
+   to 1.98 V and -1.8 to -2.6 LSB at ff_cold, because the ring's start latency is 120 ps longer
+   there against its stop latency and the LSB is shortest. With OFFSET = -1 the calibrated 60 ns
+   error is within 0.85 LSB at three corners and reaches 2.18 LSB at ff_cold and VDDRO 1.98 V.
+   OFFSET = -2 moves the worst to 1.78 LSB at ss_cold and puts tt at 1.74 LSB, so the assembler
+   keeps the typical value. Not fixed.
 
 Planted keeper slip stalled the ring
    A ring keeper drawn ten times too wide stops the ring, so the lsb row gives no figure and the
@@ -281,3 +315,15 @@ Icarus co-simulation stalled
    minute of processor time used. The same deck completed when run again, so the stall is
    intermittent. The assembler is now co-simulated through a library that Verilator builds
    (``ngspice vlnggen``), which runs in the simulator's own thread.
+
+Model
+-----
+
+Freeze counted on the phase alone
+   The model bench bisects the STOP time at which a transition is just kept, and first read the
+   frozen ring's phase, modulo 8, against an estimate of the stop path that left out the ring's
+   enable. At ss_hot and VDDRO 1.98 V the enable takes more than four stage delays, the phase
+   named the wrong period, and the offset read -10.6 LSB. Reading Q0 and Q1 as well showed the
+   counter one count ahead of the ring after a T3 rise that the freeze regenerated back (listed
+   as carry-low-vddro). The bench now counts the transitions on the ring nodes over the whole
+   run, a crossing undone by the next crossing of the same node counting as none.

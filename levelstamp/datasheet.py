@@ -10,11 +10,13 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import measure, record
+from . import measure, model, record
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("levelstamp", "core")
 RECORD = ROOT / "results" / "signoff"
+MODEL_RECORD = ROOT / "results" / "model_vddro.csv"
+VDDRO_POINTS = (1.5, 1.6, 1.65, 1.7, 1.8, 1.9, 1.98)
 TEMPLATE = ROOT / "doc" / "datasheet.in.rst"
 OUT = ROOT / "doc" / "datasheet.rst"
 
@@ -193,6 +195,23 @@ def record_runs(build):
             f" run by make test on commit {git_commit()}.\n")
         print(f"datasheet: recorded {spec} in {out}")
 
+    # Record the model's LSB and calibrated error against VDDRO at every corner of the same run
+    lines = ["# written by make datasheet (python3 -m levelstamp.datasheet --record) from the model runs of"
+             f" signoff run signoff/levelstamp.toml on commit {git_commit()}, the model with its parameters"
+             " from the extracted core",
+             "corner,vddro,lsb_ps,cal_error_lsb"]
+    runs = sorted((Path(build) / "levelstamp" / "spec" / "model").glob("*/parameters.json"))
+    if not runs:
+        raise DatasheetError(f"no model run under {build}/levelstamp/spec/model")
+    for run in runs:
+        parameters = model.read_parameters(run)
+        for vddro in VDDRO_POINTS:
+            ring = model.with_mismatch(model.ring_at(parameters, vddro))
+            errors, _ = model.conversion_errors(ring)
+            lines.append(f"{parameters['corner']},{vddro},{ring.stage_delay * 1e12:.3f},{abs(model.worst(errors)):.3f}")
+    MODEL_RECORD.write_text("\n".join(lines) + "\n")
+    print(f"datasheet: recorded the model against VDDRO in {MODEL_RECORD}")
+
     # Record the stop sweep of every corner from the same run
     for run in sorted((Path(build) / "levelstamp" / "spec" / "sweep").glob("*/points.txt")):
         corner = run.parent.name
@@ -233,6 +252,47 @@ def plot_dnl(out):
     plt.close(figure)
 
 
+def read_model_record(path=None):
+    """{corner: [(vddro, lsb_ps, cal_error_lsb)]} from the recorded model figures."""
+    path = path or MODEL_RECORD
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    except OSError as error:
+        raise DatasheetError(f"no recorded model figures: {error}") from None
+    if not lines or lines[0] != "corner,vddro,lsb_ps,cal_error_lsb":
+        raise DatasheetError(f"{path}: not a record of the model against VDDRO")
+    found = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        try:
+            found.setdefault(fields[0], []).append(tuple(float(value) for value in fields[1:4]))
+        except (ValueError, IndexError):
+            raise DatasheetError(f"{path}: unreadable line {line!r}") from None
+    return found
+
+
+def plot_model(lsb_out, error_out, limit):
+    """LSB and calibrated error against VDDRO, one line a corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    found = read_model_record()
+    for out, column, label, bound in ((lsb_out, 1, "LSB (ps)", None), (error_out, 2, "calibrated 60 ns error (LSB)", limit)):
+        figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+        for corner, points in sorted(found.items()):
+            axes.plot([point[0] for point in points], [point[column] for point in points], marker="o",
+                      markersize=3, label=corner)
+        if bound is not None:
+            axes.axhline(bound, color="grey", linestyle="--", linewidth=0.8)
+        axes.set_xlabel("VDDRO (V)")
+        axes.set_ylabel(label)
+        axes.legend(fontsize=7)
+        figure.tight_layout()
+        figure.savefig(out)
+        plt.close(figure)
+
+
 def render(template=TEMPLATE, out=OUT):
     pending = read_pending(ROOT / "signoff" / "pending")
     rows = []
@@ -246,6 +306,8 @@ def render(template=TEMPLATE, out=OUT):
 
     # Draw the plots next to the datasheet
     plot_dnl(out.parent / "datasheet_dnl.png")
+    calibrated = next(row for row in rows if row.name == "calibrated")
+    plot_model(out.parent / "datasheet_lsb.png", out.parent / "datasheet_calibrated.png", calibrated.limit)
 
     text = template.read_text()
     for marker in ("@RESULTS@", "@RUNS@"):

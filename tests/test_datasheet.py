@@ -80,3 +80,24 @@ def _text_or_run(read_text):
             return "a run"
         return read_text(self, *args, **kwargs)
     return wrapped
+
+
+def test_model_record_read(tmp_path):
+    path = tmp_path / "model_vddro.csv"
+    path.write_text("# written by a test\ncorner,vddro,lsb_ps,cal_error_lsb\ntt,1.5,167.2,0.78\ntt,1.98,97.4,0.63\n"
+                    "ff_cold,1.98,85.1,2.18\n")
+    found = datasheet.read_model_record(path)
+    assert found["tt"] == [(1.5, 167.2, 0.78), (1.98, 97.4, 0.63)]
+    assert found["ff_cold"] == [(1.98, 85.1, 2.18)]
+
+
+def test_model_record_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.read_model_record(tmp_path / "model_vddro.csv")
+    path = tmp_path / "model_vddro.csv"
+    path.write_text("corner,vddro,lsb_ps,cal_error_lsb\ntt,1.5,fast,0.78\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_model_record(path)
+    path.write_text("corner,lsb\ntt,167\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_model_record(path)

@@ -57,76 +57,8 @@ sweep at ff_cold, taken from the same run, is in `results/sweep_ff_cold.csv`.
 
 ## Ports and timing rules
 
-| port | direction | function |
-|---|---|---|
-| ANODE | inout | SPAD anode, quenched by a g5v0d10v5 NMOS |
-| VQ | input | quench gate bias, 1.2 V |
-| STOP | input | a rising edge ends a conversion; in calibration mode STOP starts it as well |
-| WINDOW | input | a photon starts a conversion only while WINDOW is high |
-| R | input | resets the trigger, ring, comparators and counter while high |
-| CAL | input | calibration mode: STOP starts the conversion and its 16th rising edge ends it |
-| LATCH | output | rises once the ring is frozen and the comparators have decided |
-| PH[3:0] | output | frozen Johnson phase of the ring, T0 to T3 |
-| CK0 | output | the counter's own view of T3, from the level shifter |
-| Q[7:0] | output | ripple counter of ring periods |
-| VDD, VDDRO, VSS | supply | 1.62 to 1.98 V, 1.5 to 1.98 V, ground |
-
-The code assembler (`rtl/assembler.sv`) runs on its own 100 MHz clock and takes the channel's
-outputs as they are, with LATCH, R and Q7 each through a two-flop synchroniser.
-
-| assembler port | direction | function |
-|---|---|---|
-| clk | input | 100 MHz clock, free-running |
-| rst_n | input | power-on reset, active low, asynchronous |
-| r | input | the channel's R, clears the count of Q7 falls while high |
-| cal | input | calibration mode, read at capture |
-| latch, ph[3:0], ck0, q[7:0] | input | LATCH, PH, CK0 and Q of the channel |
-| code[10:0] | output | normal mode: the raw code less OFFSET, clipped to 0 to 2047. Calibration mode: the calibration code less CAL_OFFSET, clipped the same way |
-| code_valid | output | high from the capture until LATCH falls |
-| phase_error | output | the T3 comparator differs from CK0 where T0 to T2 are not all equal |
-| overflow | output | normal mode: Q7 fell during the conversion, and code reads 2047. Calibration mode: Q7 fell more than 31 times, and the channel is left uncalibrated |
-| lsb_fs[29:0] | output | 16 T_STOP / code_cal in fs, rounded down, 0 while uncalibrated |
-| time_ps[31:0] | output | ((2 code + 1) 16 T_STOP) / (2 code_cal) in ps, rounded down once, 0 while uncalibrated |
-
-In calibration mode the falls of Q7 extend the code, so code_cal is 2048 times the number of
-falls plus the 11-bit code, less CAL_OFFSET (at most 65,535). A fall of Q7 that has reached
-the settled counter but not yet the wrap count is added at capture. Each later normal code is
-rescaled to time_ps with the code_cal in force at its capture. The model's `time_ps` and
-`lsb_fs` in `levelstamp/arithmetic.py` give the same integers. The wrapper that the channel
-benches co-simulate (`tb/assembler_cosim.sv`) brings out code, code_valid, phase_error and
-overflow.
-
-| parameter | default | meaning |
-|---|---|---|
-| OFFSET | 0 | raw code of a zero interval at tt, normal mode |
-| CAL_OFFSET | 0 | the same in calibration mode |
-| STOP_PERIOD_PS | 50,000 | T_STOP in ps. The widths of time_ps and lsb_fs follow from it |
-| WRAP_BITS | 5 | width of the count of Q7 falls |
-
-| rule | value |
-|---|---|
-| R high | at least 1 ns, and at least 150 ps after the last rising edge of CK0 (the toggle stage's reset recovery at ss_hot, on the schematic). The assembler also needs R high for at least three periods of its clock (30 ns), so that its synchroniser clears the count after the counter's reset has brought Q7 low |
-| CAL | changes only while R is high |
-| shortest interval, SPKN falling to STOP rising | 537 ps at tt, 771 ps at ss_hot (photon bench) |
-| Q7 | holds each level for more than three periods of the assembler's clock (128 ring periods are 36 ns at the fastest corner) |
-| code ready | code_valid rises on the third rising clock edge after LATCH rises, 20 to 30 ns at 100 MHz. The counter must have settled by then |
-| time_ps ready | 47 clock periods after code_valid rises. A normal capture before then restarts the rescaling, so time_ps belongs to the newer code |
-| lsb_fs ready | 32 clock periods after code_valid of a calibration conversion rises |
-
-The logic bench (`python3 -m levelstamp.logic`) runs the assembler in Icarus against vectors
-that `tests/cases/make_logic_vectors.py` writes from the model's arithmetic. The vectors cover
-the decode of all sixteen phase states, the carry boundary, overflow, the rescaling, entering
-and leaving calibration mode under R, and R of three clocks at every phase after a conversion
-that ends with Q7 high. Q7's last edge is swept in 250 ps steps from 40 ns before LATCH to 15 ns
-after it, in both modes. The bench also checks every latency in the table above, and its reset
-test counts outputs that are still unknown after reset.
-
-A photon that arrives within the stop flip-flop's arming time reads either the code of that STOP
-edge or the code of the next one, unless it lands inside a window of femtoseconds to a few
-picoseconds where the flip-flop resolves late. The photon bench bisects the photon time onto the
-flip-flop's decision point and fits its resolving time constant. In the same run the time constant was 35.8 ps
-at tt and 76.9 ps at ss_hot, and the probability that a photon arriving uniformly within a 50 ns
-STOP period reads more than 1 LSB from both edges' codes was 3.7e-7 at tt and 4.6e-6 at ss_hot.
+The channel's ports, the assembler's ports and parameters, and the timing rules (R width, CAL
+changes, shortest interval, code and time latencies) are in the datasheet, `doc/datasheet.rst`.
 
 ## Core layout
 
