@@ -2,6 +2,9 @@
 .param vdd=1.8 vddro=1.8
 .param held={vddro / 2}
 
+* Solve with the sparse solver, because KLU breaks .noise and the channel decks ask for KLU
+.option sparse
+
 * supplies and the stage's enable and reset levels
 vddro vddro 0 {vddro}
 ven en 0 {vddro}

@@ -99,8 +99,9 @@ Where each parameter comes from
        1.5, 1.65 and 1.98 V: mid-rail crossings of T0 to T3 from SPKN, averaged over two whole
        periods after the first, with a 25 ps maximum step
    * - *F*
-     - the same runs, STOP bisected onto the edge at which a transition is just kept, read from
-       the ring nodes five stage delays after S falls
+     - the same runs, STOP bisected onto the edge at which a transition is just kept. The kept
+       transitions are counted on the ring nodes over the whole run, five stage delays or 2 ns
+       after S falls, and a crossing that the next crossing of the same node undoes counts as none
    * - *C*
      - quench and trigger alone (``benches/model_paths.sp``): SPKN and STOP to S in normal mode,
        the first STOP edge to S in calibration mode, and the calibration stop path from the

@@ -162,6 +162,9 @@ Other targets:
 | `make layout` | draws and extracts the core, see Core layout |
 | `make corners` | the lsb, convert and counter benches at the crossed process and passive corners, into `doc/corners_table.rst` |
 | `make flow` | the assembler's flow on sky130hd and its timing, see Assembler flow |
+| `make calib VDDRO=1.5` | the model through one calibration and 1,000 seeded 60 ns intervals at one VDDRO and corner (`CORNER`, tt by default), recorded in `results/calib_CORNER_VDDRO.txt`; see `doc/model.rst` |
+| `make inl`, `make density` | the model's full-scale INL, and a code-density test of 100,000 seeded photons against each recorded sweep, recorded in `results/` |
+| `make datasheet` | `doc/datasheet.rst` and its plots from the last whole `signoff run` (copied into `results/signoff/` first) or from the copy already there |
 
 ## Sign-off
 
@@ -169,13 +172,19 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 extracts the core, runs the Python tests, then `signoff run signoff/levelstamp.toml` (the channel,
 kind models, every bench at the corners of the locked limits in `signoff/levelstamp.limits.toml`)
 and `signoff run signoff/core.toml` (the drawn core alone, kind analog: DRC in KLayout and Magic,
-LVS, extraction, the lsb row at four corners and the two planted faults of `tests/faults/`). The
+LVS, extraction, the lsb row at four corners and its two planted faults). The channel's
+configuration also holds two planted faults, a slipped length in the ring's enable that the
+model's `calibrated` row must catch and a late-wrap correction taken from the wrong Q7 sample
+that `logic_bench` must catch. Every planted fault is a patch in `tests/faults/`. The
 last line of each run is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that every failing item is listed in `signoff/pending` with its reason, which is where the channel
 stands now. `SIGNOFF FAIL` fails `make test` and CI.
 
 The channel's configuration simulates every device that does not move with `bypass=1`, which
-saves about a fifth of each run and moved a conversion's stop timing by 0.03 ps. The convert,
+saves about a fifth of each run and moved a conversion's stop timing by 0.03 ps, and the channel
+benches solve with KLU (`.option klu` in `benches/fixture.sp`), which ran the lsb bench in 49 s
+against 78 s with the same LSB to 0.01 ps. The model bench's `.noise` deck asks for the sparse
+solver, because KLU breaks `.noise`. The convert,
 interval, sweep and carry benches (`levelstamp/conversions.py`) load the channel into the
 ngspice library once, simulate it from reset up to just before a stop, and fork the simulator
 there for each conversion, so every conversion shares the ring's simulated history up to its own
@@ -199,14 +208,14 @@ Process skews and passives against the transistors are run outside CI by `make c
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a block: quench, trigger, ring, comparator, levelshift, toggle, and the parents core and levelstamp |
+| `spice/` | one subcircuit a block: quench, trigger, ring, comparator, levelshift, toggle (counter stages 1 to 7), toggle_fast (counter stage 0), and the parents core and levelstamp |
 | `benches/` | ngspice decks of the sign-off benches, their fixture and the bench SPAD model |
-| `rtl/`, `tb/` | the code assembler and its one-vector wrapper for d_cosim |
+| `rtl/`, `tb/` | the code assembler, its one-vector wrapper for d_cosim, and its Icarus testbench and reset test |
 | `flow/` | the assembler's flow configuration, constraints, OpenSTA and OpenROAD scripts and the layout picture's script |
 | `layout/` | the gdstk script that draws the core |
-| `levelstamp/` | the conversion benches, Python measurements (DNL, carry residual, bubbles, counter miscounts, ring node loads), the crossed-corner runner, the sweep recorder and the sizing tables |
+| `levelstamp/` | the conversion benches, the error and noise model and its bench, the assembler's integer arithmetic, the logic and flow benches, Python measurements (DNL, carry residual, bubbles, counter miscounts, ring node loads), the crossed-corner runner, the sweep recorder, the datasheet writer and the sizing tables |
 | `corners/` | the configuration of the crossed corners, run by `make corners` |
 | `tests/` | Python tests, with recorded cases in `tests/cases/` |
-| `doc/` | the design review table, the design failure notes, the crossed corners and the picture of the core layout |
+| `doc/` | the datasheet and its template, the model, the porting notes against the 40 nm original, the design review table, the design failure notes, the crossed corners and the layout pictures |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `tables/`, `results/` | generated sizing tables and recorded sweeps, each naming the command that made it |
+| `tables/`, `results/` | generated sizing tables, recorded sweeps, model records and the copied sign-off tables, each naming the command that made it |
