@@ -10,11 +10,11 @@
      - Result
    * - sf_high_vdd
      - lsb
-     - 120.2 ps
+     - 120.1 ps
      - met
    * - sf_high_vdd
      - convert
-     - 0.01831 LSB
+     - 0.4834 LSB
      - met
    * - sf_low_vdd
      - lsb
@@ -22,7 +22,7 @@
      - met
    * - sf_low_vdd
      - convert
-     - 56.16 LSB
+     - 1.409 LSB
      - missed
    * - sf_low_vdd
      - counter_miscounts
@@ -34,11 +34,11 @@
      - met
    * - fs_high_vdd
      - lsb
-     - 109.7 ps
+     - 109.6 ps
      - met
    * - fs_high_vdd
      - convert
-     - 0.03823 LSB
+     - 0.7998 LSB
      - met
    * - fs_low_vdd
      - lsb
@@ -46,8 +46,8 @@
      - met
    * - fs_low_vdd
      - convert
-     - 0.08093 LSB
-     - met
+     - 1.106 LSB
+     - missed
    * - fs_low_vdd
      - counter_miscounts
      - 0
@@ -58,11 +58,11 @@
      - met
    * - ff_rc_high
      - lsb
-     - 98.7 ps
+     - 98.69 ps
      - met
    * - ff_rc_high
      - convert
-     - 0.02417 LSB
+     - 0.9306 LSB
      - met
    * - ff_rc_high
      - counter_miscounts
@@ -78,8 +78,8 @@
      - met
    * - ss_rc_low
      - convert
-     - 0.008153 LSB
-     - met
+     - 1.166 LSB
+     - missed
    * - ss_rc_low
      - counter_miscounts
      - 0

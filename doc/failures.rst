@@ -244,7 +244,8 @@ Calibration short with the drawn core
    makes SDD is twice as wide so that SDD rises as fast as SBD into the larger pair. The ring's
    start against its stop then spread over 0.5 LSB across the corners in a core-alone run, but
    in the channel ff_cold still starts about 120 ps later than tt against its stop. The
-   calibration code reads within 0.92 LSB at tt with CAL_OFFSET = -1 and 2.64 LSB at ff_cold.
+   calibration code reads within 0.92 LSB at tt and 0.62 LSB at ss_cold with CAL_OFFSET = -1,
+   but 1.12 LSB at ss_hot and 2.64 LSB at ff_cold.
    Not fixed.
 
 Channel offset over VDDRO and corners

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, post
+from . import measure, model, post
 from .measure import Conversion, MeasurementError
 from .ngspice import SimulationError, Simulator
 
@@ -32,8 +32,9 @@ SAMPLE_AFTER = 12 * CLOCK_PERIOD
 STOP_WIDTH = 1e-9
 FORK_LEAD = 100e-12
 FORK_MARGIN = 20e-12
-BISECTIONS = 7
-REACH = 4
+# Each edge is bisected within REACH LSB of its estimate, to 12 / 2**8 = 0.05 LSB
+BISECTIONS = 8
+REACH = 6
 
 # The first pass stops FIRST_STOP after the photon and maps MAPPED rises of T0, enough at the
 # slowest ring (about 1.7 ns a period at ss_cold). Later transitions are extrapolated by whole
@@ -201,12 +202,14 @@ def long_lsb(pairs):
     return extra
 
 
-def find_edge(channel, estimate, lsb, code):
-    """The stop interval at which the channel starts to read code, bisected within REACH LSB of the estimate.
+def find_edge(channel, estimate, lsb, number):
+    """The stop interval at which the channel starts to read number transitions, bisected within REACH LSB of the estimate.
 
-    The ring map takes its freeze delay from the ring's start, and the ring stops faster than it
-    starts, which puts an edge up to about two LSB off, so every stop is placed from a bisected
-    edge. The shared run must be paused before the window."""
+    The assembler reads number less its OFFSET. The ring map takes its freeze delay from the
+    ring's start, and the ring stops faster than it starts, which puts an edge up to about four
+    LSB off at ff_cold, so every stop is placed from a bisected edge. The shared run must be paused
+    before the window."""
+    code = number - model.assembler_offsets()[0]
     low, high = estimate - REACH * lsb, estimate + REACH * lsb
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
