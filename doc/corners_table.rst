@@ -14,7 +14,7 @@
      - met
    * - sf_high_vdd
      - convert
-     - 0.4834 LSB
+     - 0.4861 LSB
      - met
    * - sf_low_vdd
      - lsb
@@ -22,8 +22,8 @@
      - met
    * - sf_low_vdd
      - convert
-     - 1.409 LSB
-     - missed
+     - 0.02718 LSB
+     - met
    * - sf_low_vdd
      - counter_miscounts
      - 0
@@ -38,7 +38,7 @@
      - met
    * - fs_high_vdd
      - convert
-     - 0.7998 LSB
+     - 0.03487 LSB
      - met
    * - fs_low_vdd
      - lsb
@@ -46,8 +46,8 @@
      - met
    * - fs_low_vdd
      - convert
-     - 1.106 LSB
-     - missed
+     - 0.02591 LSB
+     - met
    * - fs_low_vdd
      - counter_miscounts
      - 0
@@ -62,7 +62,7 @@
      - met
    * - ff_rc_high
      - convert
-     - 0.9306 LSB
+     - 0.01056 LSB
      - met
    * - ff_rc_high
      - counter_miscounts
@@ -78,8 +78,8 @@
      - met
    * - ss_rc_low
      - convert
-     - 1.166 LSB
-     - missed
+     - 0.05699 LSB
+     - met
    * - ss_rc_low
      - counter_miscounts
      - 0
