@@ -50,8 +50,6 @@ module assembler #(
     logic                  late_wrap;
     logic                  latch_seen;
     logic [3:0]            thermometer;
-    logic [2:0]            ones;
-    logic [2:0]            phase;
     logic [2:0]            fine;
     logic [CODE_BITS-1:0]  raw;
     logic signed [CODE_BITS+1:0] offset_removed;
@@ -98,16 +96,32 @@ module assembler #(
 
     // Take T3 from CK0, the counter's own view of it
     assign thermometer = {ck0, ph[2:0]};
-    assign ones = 3'(thermometer[0]) + 3'(thermometer[1]) + 3'(thermometer[2]) + 3'(thermometer[3]);
 
-    // Decode the Johnson phase from the count of ones and T0
-    assign phase = ones == 3'd0 ? 3'd0
-                 : ones >= 3'd4 ? 3'd4
-                 : thermometer[0] ? ones
-                 : 3'(4'd8 - 4'(ones));
+    // Decode the Johnson phase from the count of ones and T0, less 4. The decode is written as a
+    // table because synthesis maps a sum of the bits onto adder cells, which put it on the
+    // critical path from the channel's inputs.
+    always_comb begin
+        case (thermometer)
+            4'b0000: fine = 3'd4;
+            4'b0001: fine = 3'd5;
+            4'b0010: fine = 3'd3;
+            4'b0011: fine = 3'd6;
+            4'b0100: fine = 3'd3;
+            4'b0101: fine = 3'd6;
+            4'b0110: fine = 3'd2;
+            4'b0111: fine = 3'd7;
+            4'b1000: fine = 3'd3;
+            4'b1001: fine = 3'd6;
+            4'b1010: fine = 3'd2;
+            4'b1011: fine = 3'd7;
+            4'b1100: fine = 3'd2;
+            4'b1101: fine = 3'd7;
+            4'b1110: fine = 3'd1;
+            default: fine = 3'd0;
+        endcase
+    end
 
     // Remove the offsets
-    assign fine = phase - 3'd4;
     assign raw = {q, fine};
     assign offset_removed = (CODE_BITS+2)'(raw) - (CODE_BITS+2)'(OFFSET);
     assign calibration_removed = (CAL_BITS+2)'({wraps_total[WRAP_BITS-1:0], raw}) - (CAL_BITS+2)'(CAL_OFFSET);

@@ -189,20 +189,42 @@ registers (`/opt/signoff/sdc.tcl`), so the flow reads the constraints again once
 built and repairs timing after that. `flow/constraint.sdc` gives the input and output budgets
 with their reasons.
 
+Most of the bench's time goes to the router, so the settings keep its work small. Yosys maps
+with ABC's default script, which gives fewer cells on this RTL than its area script. The core
+is filled to 45%, and every cell is padded by a site on either side, which leaves the router
+fewer clashes between neighbouring pin accesses and shortens its search for them. Signals are
+routed on met1 to met4. The detailed router reuses the access points that global routing found
+and kept up to date through its repairs (`-no_pin_access`), because the search for them takes
+as long as a routing pass. The flow's metrics at every stage are not reported. The phase decode in `rtl/assembler.sv` is
+written as a table, so that synthesis does not build it from adder cells on the path from the
+channel's inputs.
+
 | figure (bench `flow`, row) | limit | value |
 |---|---|---|
 | routing DRC, antenna and KLayout DRC violations (flow_violations) | 0 | 0 |
-| worst setup slack (flow_setup) | 0 ns | 4.505 ns, slow corner (fast 5.380) |
-| worst hold slack (flow_hold) | 0 ns | 0.121 ns, fast corner (slow 0.468) |
+| worst setup slack (flow_setup) | 0 ns | 0.372 ns, slow corner (fast 4.752) |
+| worst hold slack (flow_hold) | 0 ns | 0.155 ns, fast corner (slow 0.540) |
 
 The figures are from `signoff sim signoff/levelstamp.toml flow --corner tt` on the RTL of this
-tree, which gave 129 cells on a die of 50.0 um by 50.0 um. The picture above was drawn by
-`flow/layout_png.py` from `6_final.gds` of the `make flow` run on the same RTL, which gave the
-same figures. The violations add up the detailed router's DRC count (from its log and its final
-report), the nets or pins that `check_antennas` finds on `6_final.odb`, and the markers of the
-flow's KLayout DRC (its `make drc`). A report that is missing or cannot be read stops the script
-with an error, and no figure is printed. The flow's own `make lvs` fails as installed and is not
-used. The bench takes about 2.5 minutes on two threads.
+tree, which gave 1,257 cells after synthesis on a die of 181.7 um by 181.7 um. The picture
+above was drawn by `flow/layout_png.py` from `6_final.gds` of the `make flow` run on the same
+RTL, which gave the same figures. The violations add up the detailed router's DRC count (from
+its log and its final report), the nets or pins that `check_antennas` finds on `6_final.odb`,
+and the markers of the flow's KLayout DRC (its `make drc`). A report that is missing or cannot
+be read stops the script with an error, and no figure is printed. The flow's own `make lvs`
+fails as installed and is not used.
+
+The bench took 5 minutes 26 seconds of wall time on two threads (7.4 CPU-minutes) on an 8-core
+machine that was running other jobs, and `make flow` took 5 minutes 23 seconds (7.2
+CPU-minutes). The stages of that `make flow` run took the times below, from the flow's `logs/`.
+
+| stage | wall time |
+|---|---|
+| synthesis to clock tree (1_* to 4_*) | 49 s |
+| global routing, with the search for pin access (51 s) | 67 s |
+| detailed routing, 4 passes | 107 s |
+| KLayout DRC | 39 s |
+| filler cells, GDS, extraction and final reports | 15 s |
 
 Everything that the flow writes goes to `build/flow/` (or to the bench's run folder under
 `build/signoff/`). Beside the flow's own `logs/`, `reports/` and `results/` you find `flow.log`,
