@@ -215,8 +215,8 @@ Rows not met: @UNMET@. Their reasons and the attempts made are listed in ``signo
 
 .. figure:: core_layout.png
 
-   Drawn core (ring, comparators, level shifter, toggle stage 0 and dummies), 175.5 um by
-   49.2 um, drawn by ``make layout``.
+   Drawn core (ring, comparators, level shifter, toggle stage 0 and dummies), 179.2 um by
+   50.8 um, drawn by ``make layout``.
 
 Runs
 ----

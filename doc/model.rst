@@ -142,10 +142,8 @@ and a missed limit is recorded before the target fails.
 Results
 -------
 
-These figures come from the model, with its parameters from the extracted core, as printed by
-``signoff sim signoff/levelstamp.toml model --corner CORNER``. The ss_cold run was made with a
-20 ps maximum step, three mapped periods and six stage delays before the ring is read, before the
-bench was trimmed to its present cost.
+These figures come from the model, with its parameters from the extracted core, in the CI run
+on commit 06ee2f7 (``signoff run signoff/levelstamp.toml``, bench ``model`` at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -154,31 +152,44 @@ bench was trimmed to its present cost.
      - Model LSB at 1.8 V
      - Transistor LSB at 1.8 V
      - ``lsb_error_pct``
+     - Zero-interval offset over VDDRO 1.5 to 1.98 V
      - ``cal_error_lsb``
      - ``jitter_ps`` (estimate)
    * - tt
      - 113.67 ps
-     - 113.61 ps
-     - 0.06
-     - 1.75 (missed, at VDDRO 1.98 V)
+     - 113.59 ps
+     - 0.07
+     - -0.68 to -0.87 LSB
+     - 0.82
      - 1.62
+   * - ss_hot
+     - 131.33 ps
+     - 131.55 ps
+     - 0.17
+     - -0.96 to -1.10 LSB
+     - 0.73
+     - 1.56
    * - ss_cold
-     - 130.23 ps
-     - 130.23 ps
-     - 0.002
-     - 1.06
+     - 130.35 ps
+     - 130.20 ps
+     - 0.12
+     - -0.59 to -1.01 LSB
+     - 0.85
      - 2.38
    * - ff_cold
-     - 98.86 ps
+     - 98.84 ps
      - 98.68 ps
-     - 0.19
-     - 3.29 (missed)
+     - 0.16
+     - -1.82 to -2.60 LSB
+     - 2.18 (missed, at VDDRO 1.98 V)
      - 1.42
 
-The calibrated error is set by the channel offset. At tt the zero-interval code sits 0.3 LSB
-(VDDRO 1.5 V) to 1.2 LSB (1.98 V) below the assembler's ``OFFSET`` of 0, and the model converts
-within 0.94 LSB at 1.5 V and 1.75 LSB at 1.98 V (``results/calib_tt_1.5.txt`` and
-``results/calib_tt_1.98.txt``). The full-scale INL at tt and 1.8 V is 0.16 LSB
-(``results/inl_tt.txt``), set by the short state after T0 rises and the long state after T3
-falls. The code density at ff_cold (``results/density_ff_cold.txt``) gives fine-code DNL within
-0.2 LSB, within 0.14 LSB of the recorded sweep, which resolves 0.125 LSB.
+The assembler subtracts OFFSET = -1, the typical offset. The calibrated error is set by the
+channel offset that is left after it: within 0.85 LSB at tt, ss_hot and ss_cold, but 1.51 to
+2.18 LSB at ff_cold, whose ring starts about 120 ps later against its stop than at tt
+(``doc/failures.rst``). ``results/model_vddro.csv`` holds the LSB and the calibrated error at
+seven VDDRO values for each corner of that run, and ``doc/datasheet.rst`` plots them. The
+records of the make targets use the same circuit: ``results/calib_tt_1.5.txt`` (0.78 LSB),
+``results/calib_tt_1.98.txt`` (0.63 LSB), ``results/calib_ff_cold_1.98.txt`` (2.18 LSB, missed),
+the full-scale INL at tt and 1.8 V in ``results/inl_tt.txt`` (0.17 LSB), and the code density of
+each corner against the stop sweeps of the CI run in ``results/density_CORNER.txt``.

@@ -1,7 +1,7 @@
 * TSPC toggle stage for the ring rate
 
 * First counter stage, clocked by CK0 at the ring rate. Its main devices are twice those of the
-* later stages because its drawn nodes carry 10 to 14 fF of wiring, and the stage with the
+* later stages because its drawn nodes carry 14 to 19 fF of wiring, and the stage with the
 * counter's sizes lost counts at ss, VDD 1.62 V, 0 C behind a 1.15 GHz ring.
 .subckt toggle_fast CK RB Q QB VDD VSS
 
@@ -9,17 +9,17 @@
 * 85 C, which would both drain the dynamic nodes and spend the idle current budget.
 
 * first stage, N1 = not N3 while CK is low
-XM1 P1 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=5.8 l=0.18 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ twice the counter stage, N1 must rise inside the short CK low phase against about 10 fF of drawn wiring
+XM1 P1 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=5.8 l=0.18 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ twice the counter stage, N1 must rise inside the short CK low phase against about 14 fF of drawn wiring
 XM2 N1 CK P1 VDD sky130_fd_pr__pfet_01v8 w=5.8 l=0.18 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ as XM1
 XM3 N1 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the counter stage
 
 * second stage, precharged while CK is low
-XM4 N2 CK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the counter stage, precharges N2 and its 14 fF of drawn wiring at VDD 1.62 V and 0 C
+XM4 N2 CK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the counter stage, precharges N2 and its 19 fF of drawn wiring at VDD 1.62 V and 0 C
 XM5 N2 N1 F2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the counter stage, N2 must fall well inside the CK high phase
 XM6 F2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM5
 
 * third stage
-XM7 N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ twice the counter stage, N3 carries 14 fF of drawn wiring
+XM7 N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ twice the counter stage, N3 carries 19 fF of drawn wiring
 XM8 N3 CK F3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the counter stage
 XM9 F3 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM8
 

@@ -22,38 +22,52 @@ and count into an 11-bit code whose LSB is one ring stage delay (the ring period
 
 ## Results
 
-Every figure in the table comes from one `signoff run` of each configuration on this tree
-(`make test`, run by `.ci/run` in a fresh clone), with the core (ring, comparators, level shifter,
-toggle stage 0 and dummies) simulated as drawn and extracted, and the rest of the channel
-(quench, trigger, toggle stages 1 to 7) on the schematic. The assembler is co-simulated where a
-bench needs a code. A figure is the worst over the corners that its row names.
+Every figure in the table comes from one CI run (`.ci/run` in a fresh clone with an empty HOME,
+`make test`, on commit 06ee2f7), with the core (ring, comparators, level shifter, toggle stage 0
+and dummies) simulated as drawn and extracted, and the rest of the channel (quench, trigger,
+toggle stages 1 to 7) on the schematic. The assembler is co-simulated where a bench needs a code.
+A figure is the worst over the corners that its row names. `doc/datasheet.rst` lists every row
+with its margin, written by `make datasheet` from the same run.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| conversion error, tt (convert_tt) | 1 LSB | 0.049 LSB | tt | met |
-| conversion error, every corner (convert) | 1 LSB | 0.049 LSB | tt (ss_hot 0.008, ss_cold 0.016, ff_cold 0.024) | met |
-| LSB at VDDRO 1.8 V (lsb) | 150 ps | 131.6 ps | ss_hot (tt 113.6, ss_cold 130.2, ff_cold 98.7) | met, core extracted |
-| 140-period interval (interval) | 1 LSB | 0.077 LSB | ss_hot | met |
-| DNL over the stop sweep (dnl) | 0.6 LSB | 0.125 LSB | every corner (the step) | met, core extracted |
+| conversion error, tt (convert_tt) | 1 LSB | 0.032 LSB | tt | met |
+| conversion error, every corner (convert) | 1 LSB | 0.057 LSB | ss_hot (tt 0.032, ss_cold 0.015, ff_cold 0.011) | met |
+| LSB at VDDRO 1.8 V (lsb) | 150 ps | 131.6 ps | ss_hot (tt 113.6, ss_cold 130.2, ff_cold 98.7) | met |
+| 140-period interval (interval) | 1 LSB | 0.10 LSB | ss_hot | met |
+| DNL over the stop sweep (dnl) | 0.6 LSB | 0.125 LSB | ss_hot, ss_cold, ff_cold (the step; tt 0) | met |
 | codes out of order over the sweep (sweep_bubbles, project row) | 0 | 0 | every corner | met |
 | carry error (carry_error) | 1 LSB | 0.5 LSB | tt, ss_hot | met |
 | carry bubbles (carry_bubbles) | 0 | 0 | every corner | met |
-| active power (power) | 1.3 mW | 1.87 mW (VDDRO 0.995, VDD 0.875) | tt | missed, open, core extracted |
+| calibrated 60 ns error over VDDRO 1.5 to 1.98 V (calibrated) | 1.5 LSB | 2.18 LSB | ff_cold at 1.98 V (tt 0.82, ss_hot 0.73, ss_cold 0.85) | missed, open, model |
+| active power (power) | 1.3 mW | 1.98 mW (VDDRO 0.995, VDD 0.984) | tt | missed, open |
 | idle current (idle_current) | 2 uA | 0.50 uA | ff, 85 C, 1.98 V | met |
 | held bits changed in 10 us (idle_hold) | 0 | 0 | ff, 85 C, 1.98 V | met |
-| DNL under mismatch, stretch (dnl_mismatch) | 0.9 LSB | 0.19 LSB | tt, 20 samples | met |
-| counter miscounts at a 440 ps input period (counter_miscounts, project row) | 0 | 0, shortest CK0 phase 194.8 ps | ff_cold and ss_hot, 20 samples each | met, schematic shifter |
-| photon near a STOP edge, probability of an error over 1 LSB (photon_error, project row) | 1e-4 | 4.6e-6 | ss_hot (tt 3.7e-7) | met |
-| calibration conversion (calmode, project row) | 1 LSB | 3.50 LSB | ff_cold (ss_hot 2.90, tt 1.81; ss_cold gave no value there and 0.53 LSB after the bench's LSB window was shortened, `signoff sim ... calmode --corner ss_cold`) | missed, open |
-| conversion at ss, 0 C, VDD 1.62 V, VDDRO 1.98 V (convert_ss_cold_low_vdd, project row) | 1 LSB | 56 LSB | ss_hot at 0 C | missed, open |
-| conversion at ff, 85 C, VDD 1.62 V (convert_ff_hot, project row) | 1 LSB | 0.11 LSB | ff_cold at 85 C | met |
-| calibrated 60 ns error, model LSB, jitter | | | | model not built |
-| assembler bench, reset test, flow | | | | not built |
+| model LSB against the transistors at 1.8 V (model_lsb) | 5 % | 0.17 % | ss_hot | met, model |
+| assembler bench (logic_bench) | 0 | 0 failures | Icarus, 2,075 conversions | met |
+| unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | met |
+| flow violations (flow_violations) | 0 | 0 | routed assembler, sky130hd | met |
+| setup slack, slow and fast, 5% derate (flow_setup) | 0 ns | 0.372 ns | slow corner | met |
+| hold slack, slow and fast, 5% derate (flow_hold) | 0 ns | 0.155 ns | fast corner | met |
+| DNL under mismatch, stretch (dnl_mismatch) | 0.9 LSB | 0.21 LSB | tt, 20 samples | met |
+| accumulated jitter at 100 ns, stretch, an estimate from .noise (jitter) | 10 ps | 2.4 ps | ss_cold (tt 1.6) | met, model |
+| counter miscounts at a 440 ps input period (counter_miscounts, project row) | 0 | 0, shortest CK0 phase 190.4 ps | ff_cold and ss_hot, 20 samples each | met, schematic shifter |
+| photon near a STOP edge, probability of an error over 1 LSB (photon_error, project row) | 1e-4 | 4.2e-6 | ss_hot (tt 3.0e-7) | met |
+| calibration conversion (calmode, project row) | 1 LSB | 2.64 LSB | ff_cold (ss_hot 1.12, tt 0.92, ss_cold 0.62) | missed, open |
+| conversion at ss, 0 C, VDD 1.62 V, VDDRO 1.98 V (convert_ss_cold_low_vdd, project row) | 1 LSB | 0.037 LSB | ss_hot at 0 C | met |
+| conversion at ff, 85 C, VDD 1.62 V (convert_ff_hot, project row) | 1 LSB | 0.037 LSB | ff_cold at 85 C | met |
+| core alone: LSB at VDDRO 1.8 V (core lsb, goal 135 ps) | 150 ps | 131.3 ps | ss_hot (tt 113.6, ss_cold 130.2, ff_cold 98.8) | met, goal met |
+
+The channel's run ended FAIL in that CI run for one reason: the planted enable slip could not be
+judged, because the calibrated row fails at ff_cold without it. That fault is now listed in
+`signoff/pending` (with the figure it moved on a patched copy), so the same figures give SIGNOFF
+OPEN, and the core's run ended SIGNOFF OPEN. The logic fault was caught, the core's layout
+fault was caught by LVS, and the core's comparator slip is no longer caught (listed).
 
 The convert, interval, sweep and carry benches place every stop from a bin edge that they bisect
 in the same run, so a correct channel reads its expected code exactly. The sweep's DNL is resolved
-to its LSB/8 step, so a DNL of 0 means that every code was eight steps wide. A recorded stop
-sweep at ff_cold, taken from the same run, is in `results/sweep_ff_cold.csv`.
+to its LSB/8 step, so a DNL of 0 means that every code was eight steps wide. The stop sweeps of
+the same run are recorded in `results/sweep_CORNER.csv`.
 
 ## Ports and timing rules
 
@@ -68,7 +82,7 @@ changes, shortest interval, code and time latencies) are in the datasheet, `doc/
 with `signoff extract signoff/core.toml core` into `build/extracted/core.spice`, and redraws
 `doc/core_layout.png` (the picture above). Every device takes its width and length from the
 `spice/` netlists when the script runs, and devices wider than 3.5 um are drawn as equal parallel
-fingers. The core is 175.5 um by 49.2 um (8628 um2).
+fingers. The core is 179.2 um by 50.8 um (9099 um2).
 
 The four ring stages are placed in folded order (0, 1, 3, 2), each stage a row of NMOS under a
 row of PMOS in columns. In every stage the Q half and the QB half keep their driver, reset and
@@ -92,15 +106,18 @@ ring is sized for that load with narrow input devices (1.6 um NMOS, 3.2 um PMOS)
 devices twice as wide, because the enable devices are off the nodes and their width speeds the
 stack without loading the ring. The comparators' input pair is at minimum width, because the
 keepers bring the ring nodes to the rails before LATCH rises. The level shifter is sized for its
-own drawn wiring (about 10 fF on SET, 7 fF on RESET and 21 fF on CK0).
+own drawn wiring (about 10 fF on SET, 7 fF on RESET and 23 fF on CK0). Toggle stage 0 is its own
+cell (`spice/toggle_fast.sp`) with its main devices twice those of the later counter stages,
+because its drawn nodes carry 14 to 19 fF of wiring each.
 
 | figure | value | run |
 |---|---|---|
-| DRC (KLayout and Magic), LVS, PEX, both planted faults caught | pass | `signoff run signoff/core.toml` in the CI run |
-| LSB of the core alone (lsb, limit 150 ps, goal 135 ps) | 117.1 ps | tt, same run |
-| | 136.6 ps (misses the goal) | ss_hot, same run |
-| | 133.2 ps | ss_cold, same run |
-| | 101.5 ps | ff_cold, same run |
+| DRC (KLayout and Magic), LVS, PEX | pass | `signoff run signoff/core.toml` in the CI run on commit 06ee2f7 |
+| planted faults | the layout slip caught by LVS; the comparator slip no longer caught (145.5 ps against the 150 ps row, listed) | same run |
+| LSB of the core alone (lsb, limit 150 ps, goal 135 ps) | 113.6 ps | tt, same run |
+| | 131.3 ps (meets the goal) | ss_hot, same run |
+| | 130.2 ps | ss_cold, same run |
+| | 98.8 ps | ff_cold, same run |
 | load of each ring node, wiring, gate and junction | 30.7 to 31.4 fF, spread 2.1% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice`, also `tests/test_node_balance.py` |
 
 ## Assembler flow
@@ -215,13 +232,12 @@ two periods of its real 100 MHz clock have passed after the stop, because the RT
 its own and its timing at 100 MHz is the flow's to check.
 
 The CI run behind the results (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took
-30 minutes of wall time and about 196 CPU-minutes, over the 180 CPU-minutes planned. The heaviest
-benches at one corner, timed with `signoff sim` on this machine while the design was finished, are the sweep (about 6 to 8 minutes), the calmode
-run (5 to 8 minutes, a 128 ns conversion), the interval (up to 7 minutes at ss_cold, where 140
-periods take 230 ns), the idle run (about 6 minutes, 10 us of hold with STOP at 20 MHz), the
-power run (about 4.5 minutes) and the convert and carry runs (3 to 5 minutes); the counter's 40
-samples take about 15 s each and the core's configuration about a minute. On a machine with 2
-cores the same run would take about 100 minutes.
+22 minutes of wall time and 144 CPU-minutes (140.5 user and 3.4 system), within the 200 planned
+with the model and the flow. The channel's benches took 18.3 minutes of that wall time and its
+faults 2 minutes, and the core's configuration about 1 minute. Single runs timed with `signoff
+sim` on this machine: the model bench takes about 2.5 CPU-minutes a corner, the flow about
+5.5 minutes of wall time and 7.4 CPU-minutes on two threads, and the logic bench a few seconds.
+On a machine with 2 cores the same CI run would need a little over 70 minutes, from its CPU time.
 
 Process skews and passives against the transistors are run outside CI by `make corners` (see
 `doc/corners.rst`); supply and temperature crossings are rows of the channel's configuration.
