@@ -44,10 +44,8 @@ def crossings(time, values, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def transitions(time, nodes, level):
-    """Mid-rail transition times of T0 to T3, checked against the Johnson order from reset.
-
-    Transition n (from 1) moves T((n-1) mod 4), falling on even passes of the four nodes."""
+def node_crossings(time, nodes, level):
+    """Mid-rail crossings (time, node, rising) of T0 to T3 in time order."""
     events = []
     for node, values in enumerate(nodes):
         values = np.asarray(values)
@@ -55,10 +53,20 @@ def transitions(time, nodes, level):
             raise MeasurementError(f"T{node} is missing or garbled")
         events += [(moment, node, False) for moment in crossings(time, values, level, False)]
         events += [(moment, node, True) for moment in crossings(time, values, level, True)]
-    events.sort()
+    return sorted(events)
+
+
+def check_johnson_order(events):
+    """Transition n (from 1) must move T((n-1) mod 4), falling on even passes of the four nodes."""
     for number, (moment, node, rising) in enumerate(events, 1):
         if node != (number - 1) % 4 or rising != (((number - 1) // 4) % 2 == 1):
             raise MeasurementError(f"transition {number} at {moment:.4e} s moves T{node} out of Johnson order")
+
+
+def transitions(time, nodes, level):
+    """Mid-rail transition times of T0 to T3, checked against the Johnson order from reset."""
+    events = node_crossings(time, nodes, level)
+    check_johnson_order(events)
     return np.array([moment for moment, _, _ in events])
 
 
@@ -67,22 +75,13 @@ def count_transitions(time, nodes, level):
 
     A crossing that the next crossing of the same node undoes, a transition caught at the freeze
     and regenerated back, counts as none."""
-    events = []
-    for node, values in enumerate(nodes):
-        values = np.asarray(values)
-        if len(values) != len(time) or not np.all(np.isfinite(values)):
-            raise MeasurementError(f"T{node} is missing or garbled")
-        events += [(moment, node, False) for moment in crossings(time, values, level, False)]
-        events += [(moment, node, True) for moment in crossings(time, values, level, True)]
     kept = []
-    for moment, node, rising in sorted(events):
+    for moment, node, rising in node_crossings(time, nodes, level):
         if kept and kept[-1][1] == node and kept[-1][2] != rising:
             kept.pop()
         else:
             kept.append((moment, node, rising))
-    for number, (moment, node, rising) in enumerate(kept, 1):
-        if node != (number - 1) % 4 or rising != (((number - 1) // 4) % 2 == 1):
-            raise MeasurementError(f"transition {number} at {moment:.4e} s moves T{node} out of Johnson order")
+    check_johnson_order(kept)
     return len(kept)
 
 

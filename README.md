@@ -60,9 +60,11 @@ with its margin, written by `make datasheet` from the same run.
 
 The channel's run ended FAIL in that CI run for one reason: the planted enable slip could not be
 judged, because the calibrated row fails at ff_cold without it. That fault is now listed in
-`signoff/pending` (with the figure it moved on a patched copy), so the same figures give SIGNOFF
-OPEN, and the core's run ended SIGNOFF OPEN. The logic fault was caught, the core's layout
-fault was caught by LVS, and the core's comparator slip is no longer caught (listed).
+`signoff/pending` (with the figure it moved on a patched copy). A second CI run on commit
+ea3bf42, where only documents, records, netlist comments and that list had changed, gave the
+same figures and ended SIGNOFF OPEN for both configurations, in 20 minutes of wall time and 132
+CPU-minutes. In both runs the logic fault was caught, the core's layout fault was caught by LVS,
+and the core's comparator slip was not caught (listed).
 
 The convert, interval, sweep and carry benches place every stop from a bin edge that they bisect
 in the same run, so a correct channel reads its expected code exactly. The sweep's DNL is resolved
