@@ -33,17 +33,17 @@ XR4 QB VDDRO VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.12
 .subckt ring S R T0 T1 T2 T3 TB0 TB1 TB2 TB3 VDDRO VDD VSS
 
 * S is split on VDD into a true and a complement copy, which cross into VDDRO on a cross-coupled
-* pair. Each crossing edge that matters is an NMOS pull-down driven from VDD, so the start and the
-* stop see the same kind of edge whether VDD is above or below VDDRO. The ring starts when EN
-* rises, after X falls, and stops when ENB rises, after Y falls. The slow edges of the pair (Y
-* rising at the start, X rising at the stop) reach only ENB's fall and EN's fall, which come
-* before EN's rise and after ENB's rise.
+* pair. X falls at the start and Y at the stop, each pulled down by an NMOS driven from VDD, so
+* the timed edges are of one kind whether VDD is above or below VDDRO. The ring stops when ENB
+* rises, after Y falls, and starts when the later of EN's rise (after X falls) and ENB's fall
+* (after the slow rise of Y) arrives. In the channel the two come within 60 ps of each other at
+* every corner.
 
 * split S on VDD
-XE1 SBD S VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on S, drives one crossing inverter
+XE1 SBD S VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on S, drives the gate of XE7
 XE2 SBD S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced rise and fall on VDD
-XE3 SDD VDD S VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pass gate twice XE1, so SDD rises with SBD into the 2 um gate of XE5 and the start crossing keeps pace with the stop
-XE4 SDD VSS S VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XE2, carries the rising SDD
+XE3 SDD VDD S VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pass gate twice the first size, so SDD rises fast into the 2 um gate of XE5, which brought the ring's start 120 to 170 ps closer to its stop
+XE4 SDD VSS S VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the rising SDD, twice the first size as XE3
 
 * cross into VDDRO
 XE5 X SDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XE6 in width, so it pulls X down against XE6 with its gate at VDD 1.62 V and VDDRO 1.98 V
@@ -51,13 +51,13 @@ XE6 X Y VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 p
 XE7 Y SBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XE5
 XE8 Y X VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XE6
 
-* XE11 is kept weak so that EN rises after ENB falls at every corner. The start is then timed by
-* X falling and the stop by Y falling, and the slow rise of Y at the start stays hidden.
+* XE11 is kept weak so that EN rises about when ENB falls. A stronger XE11 leaves ENB's fall, which
+* waits for the slow rise of Y, to set the start alone.
 
 * EN branch
 XE9 XA X VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same input as XE15 so X and Y are loaded alike
 XE10 XA X VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XE16, off when idle so L 0.18
-XE11 XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak into XE13 and XE14, delays the rise of EN past the fall of ENB
+XE11 XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak into XE13 and XE14, delays the rise of EN to about the fall of ENB
 XE12 XB XA VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ the fall of EN is not timed, so it keeps the first size
 XE13 EN XB VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ eight 3.2 um gates, edge close to a ring node's
 XE14 EN XB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three times XE13, off when idle so L 0.18
