@@ -19,7 +19,7 @@ set_load 0.01 [all_outputs]
 # Budget the ports from the mean clock arrival at the registers once the tree is built, because
 # the array's tree delivers clk to the assembler's registers and the channel and the readout
 # are timed against that arrival, not against the clk pin
-source /opt/signoff/sdc.tcl
+source $::env(SIGNOFF_SDC_TCL)
 set outside [at_mean_arrival clk]
 
 # The channel's outputs are not launched by clk. PH, CK0 and Q are frozen before LATCH rises and

@@ -129,21 +129,27 @@ def code_of(probe):
     return sum(int(probe[f"c{bit}"][-1] > 0.5) << bit for bit in range(11))
 
 
-def deck(header, netlist, root=ROOT):
-    """The channel fixture around signoff's models and cells, for a run in libngspice."""
-    cells = Path(netlist).read_text()
-    lines = [f"* channel conversions", f".include {header}", f".include {netlist}",
-             f".include {root}/benches/spad.sp", f".include {root}/spice/levelstamp.sp"]
-    if not re.search(r"(?im)^\.subckt\s+core\s", cells):
-        lines.append(f".include {root}/spice/core.sp")
+def bench_deck(body, header, netlist, title, settings=(), root=ROOT):
+    """A bench deck of benches/ around signoff's models and cells, for a run in libngspice.
 
-    # Take the fixture without its own includes, then restate the corner's parameters after it
-    for line in (root / "benches" / "fixture.sp").read_text().splitlines()[1:]:
+    The deck's own includes are dropped, its settings follow it, and the corner's parameters are
+    restated last."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}",
+             f".include {root}/benches/spad.sp", f".include {root}/spice/levelstamp.sp"]
+    if not re.search(r"(?im)^\.subckt\s+core\s", Path(netlist).read_text()):
+        lines.append(f".include {root}/spice/core.sp")
+    for line in (root / "benches" / body).read_text().splitlines()[1:]:
         if not line.lower().startswith(".include"):
             lines.append(line.replace("$ROOT", str(root)))
-    lines.append(f".param tcycle=1u treset={RESET} twindow={RESET} tphoton={PHOTON} clockperiod={CLOCK_PERIOD}")
+    lines += list(settings)
     lines += [line for line in Path(header).read_text().splitlines() if line.startswith(".param")]
     return "\n".join(lines) + "\n.end\n"
+
+
+def deck(header, netlist, root=ROOT):
+    """The channel fixture around signoff's models and cells, for a run in libngspice."""
+    settings = [f".param tcycle=1u treset={RESET} twindow={RESET} tphoton={PHOTON} clockperiod={CLOCK_PERIOD}"]
+    return bench_deck("fixture.sp", header, netlist, "channel conversions", settings, root)
 
 
 class Channel:

@@ -110,6 +110,17 @@ def klayout_violations(text):
     return markers
 
 
+def signoff_sdc():
+    """signoff's own SDC helpers (at_mean_arrival), which ship beside the installed command."""
+    command = shutil.which("signoff")
+    if not command:
+        raise FlowError("signoff is not installed, and the constraints need its sdc.tcl")
+    helpers = Path(command).resolve().parent.parent / "sdc.tcl"
+    if not helpers.is_file():
+        raise FlowError(f"signoff at {command} has no sdc.tcl beside it")
+    return str(helpers)
+
+
 def orfs(work, targets, log):
     """Run ORFS make targets in the work folder."""
     flow_home = os.environ.get("FLOW_HOME")
@@ -168,6 +179,9 @@ def run(work):
     for name in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / name, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
+
+    # The constraints source signoff's helpers through the environment, in the flow and in OpenSTA
+    os.environ["SIGNOFF_SDC_TCL"] = signoff_sdc()
     names = ["SLOW_LIB_FILES", "FAST_LIB_FILES", "RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"]
     found = flow_variables(work, names)
     results, reports, logs = Path(found["RESULTS_DIR"]), Path(found["REPORTS_DIR"]), Path(found["LOG_DIR"])

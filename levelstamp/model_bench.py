@@ -58,21 +58,6 @@ def log(text):
     print(f"model: {text} ({time.perf_counter() - BEGUN:.0f} s)", file=sys.stderr, flush=True)
 
 
-def deck(body, header, netlist, title):
-    """A bench deck around signoff's models and cells, its own includes dropped, the corner's parameters restated."""
-    text = (ROOT / "benches" / body).read_text()
-    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/benches/spad.sp"]
-    if re.search(r"(?im)^x\S*\s.*\slevelstamp\s*$", text):
-        lines.append(f".include {ROOT}/spice/levelstamp.sp")
-        if not re.search(r"(?im)^\.subckt\s+core\s", Path(netlist).read_text()):
-            lines.append(f".include {ROOT}/spice/core.sp")
-    for line in text.splitlines()[1:]:
-        if not line.lower().startswith(".include"):
-            lines.append(line)
-    lines += [line for line in Path(header).read_text().splitlines() if line.startswith(".param")]
-    return "\n".join(lines) + "\n.end\n"
-
-
 def printed(simulator, expression):
     """The value that ngspice prints for one expression."""
     start = len(simulator.lines)
@@ -143,24 +128,23 @@ def ring_run(simulator, vddro, stop_delay):
     def due(number):
         return start + float(np.sum(np.resize(durations, number - 1)))
 
-    def outcome(stop, near):
+    def outcome(stop):
         def work(child):
             child.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} {photon + stop:.9e} 30p 30p 1n 2 ]")
             child.pause_after(photon + stop + stop_delay + max(SETTLE * stage_delay, 2e-9))
             return [completed(child, vddro)]
-        state = int(simulator.fork(work)[0])
-        return state
+        return int(simulator.fork(work)[0])
 
     target = needed
     while photon + due(target) - stop_delay - PROBE_LEAD * stage_delay - FORK_LEAD < simulator.time() + FORK_LEAD:
         target += 1
     probe_stop = due(target) - stop_delay - PROBE_LEAD * stage_delay
     simulator.pause_after(photon + probe_stop - 2 * FORK_LEAD)
-    done = outcome(probe_stop, target)
+    done = outcome(probe_stop)
     low, high = probe_stop - 0.3 * stage_delay, probe_stop + due(done + 1) - due(done) + 0.3 * stage_delay
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
-        low, high = (low, middle) if outcome(middle, done + 1) > done else (middle, high)
+        low, high = (low, middle) if outcome(middle) > done else (middle, high)
     edge = (low + high) / 2
     if min(edge - probe_stop + 0.3 * stage_delay, probe_stop + due(done + 1) - due(done) + 0.3 * stage_delay - edge) < 0.02 * stage_delay:
         raise MeasurementError(f"transition {done + 1} does not change inside the bisection window at VDDRO {vddro} V")
@@ -324,13 +308,13 @@ def main():
             simulator.command(f"set {setting}")
 
         # Trigger paths in both modes on quench and trigger alone
-        (folder / "model_paths.sp").write_text(deck("model_paths.sp", header, netlist, "model trigger paths"))
+        (folder / "model_paths.sp").write_text(conversions.bench_deck("model_paths.sp", header, netlist, "model trigger paths"))
         simulator.command(f"source {folder / 'model_paths.sp'}")
         simulator.command("save v(spkn) v(s) v(stop) v(xtrigger.stopclk)")
         paths = path_delays(simulator)
 
         # Ring runs on the channel without its assembler
-        (folder / "model_ring.sp").write_text(deck("model_ring.sp", header, netlist, "model ring"))
+        (folder / "model_ring.sp").write_text(conversions.bench_deck("model_ring.sp", header, netlist, "model ring"))
         simulator.command(f"source {folder / 'model_ring.sp'}")
         simulator.command("save " + " ".join(f"v({name})" for name in RING_PROBES))
         rings = [ring_run(simulator, vddro, paths["stop"]) for vddro in RING_VDDRO]
@@ -345,7 +329,7 @@ def main():
         log(f"channel at {CHANNEL_VDDRO} V: LSB {transistor_lsb * 1e12:.2f} ps")
 
         # One stage at its switching point
-        (folder / "model_noise.sp").write_text(deck("model_noise.sp", header, netlist, "model stage noise"))
+        (folder / "model_noise.sp").write_text(conversions.bench_deck("model_noise.sp", header, netlist, "model stage noise"))
         simulator.command(f"source {folder / 'model_noise.sp'}")
         noise = noise_runs(simulator, fit, kit_coefficients(header))
     except (SimulationError, MeasurementError, OSError) as error:

@@ -28,22 +28,7 @@ module assembler_reset_tb;
     int          samples = 0;
     int          unknowns = 0;
 
-    assembler dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .r          (r),
-        .cal        (cal),
-        .latch      (latch),
-        .ph         (ph),
-        .ck0        (ck0),
-        .q          (q),
-        .code       (code),
-        .code_valid (code_valid),
-        .phase_error(phase_error),
-        .overflow   (overflow),
-        .lsb_fs     (lsb_fs),
-        .time_ps    (time_ps)
-    );
+    assembler dut (.*);
 
     always #(CLOCK_PS / 2) clk = !clk;
 

@@ -41,22 +41,7 @@ module assembler_tb #(
         .OFFSET(OFFSET),
         .CAL_OFFSET(CAL_OFFSET),
         .STOP_PERIOD_PS(STOP_PERIOD_PS)
-    ) dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .r          (r),
-        .cal        (cal),
-        .latch      (latch),
-        .ph         (ph),
-        .ck0        (ck0),
-        .q          (q),
-        .code       (code),
-        .code_valid (code_valid),
-        .phase_error(phase_error),
-        .overflow   (overflow),
-        .lsb_fs     (lsb_fs),
-        .time_ps    (time_ps)
-    );
+    ) dut (.*);
 
     always #(CLOCK_PS / 2) clk = !clk;
 

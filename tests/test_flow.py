@@ -95,3 +95,24 @@ def test_flow_without_orfs_prints_no_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     assert flow.main(["--work", str(tmp_path / "flow")]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_signoff_helpers_found_beside_the_command(tmp_path, monkeypatch):
+    (tmp_path / "bin").mkdir()
+    command = tmp_path / "bin" / "signoff"
+    command.write_text("")
+    (tmp_path / "sdc.tcl").write_text("proc at_mean_arrival {clock} {}\n")
+    monkeypatch.setattr(flow.shutil, "which", lambda name: str(command))
+    assert flow.signoff_sdc() == str(tmp_path / "sdc.tcl")
+
+
+def test_signoff_helpers_missing_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow.shutil, "which", lambda name: None)
+    with pytest.raises(flow.FlowError):
+        flow.signoff_sdc()
+    (tmp_path / "bin").mkdir()
+    command = tmp_path / "bin" / "signoff"
+    command.write_text("")
+    monkeypatch.setattr(flow.shutil, "which", lambda name: str(command))
+    with pytest.raises(flow.FlowError):
+        flow.signoff_sdc()

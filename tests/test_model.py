@@ -308,8 +308,6 @@ def test_main_records_and_fails_on_missing_parameters(tmp_path, capsys):
 # The bench's readers of ngspice output
 
 class Printer:
-    vdd = 1.8
-
     def __init__(self, reply, vectors=None):
         self.lines, self.reply, self.vectors = [], reply, vectors or {}
 

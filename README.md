@@ -136,7 +136,8 @@ routing and a derate of 5% on cells and nets, and reports the worst setup and ho
 both corners.
 
 The clock period is 10 ns. Port budgets count from the mean arrival of the clock tree at the
-registers (`/opt/signoff/sdc.tcl`), so the flow reads the constraints again once the tree is
+registers (signoff's `sdc.tcl`, which `levelstamp/flow.py` finds beside the installed `signoff`
+command and passes on as `SIGNOFF_SDC_TCL`), so the flow reads the constraints again once the tree is
 built and repairs timing after that. `flow/constraint.sdc` gives the input and output budgets
 with their reasons.
 
