@@ -16,16 +16,18 @@ vbench vbench 0 {vdd}
 
 * reset for 2 ns, the ring runs from 3 ns to 83 ns, long enough for 22 periods of a slow ring,
 * and the comparators latch at 85 ns
-vs_in s_in 0 pwl(0 0 3n 0 3.03n {vdd} 83n {vdd} 83.03n 0)
+vstarted_in started_in 0 pwl(0 0 3n 0 3.03n {vdd})
+vstopped_in stopped_in 0 pwl(0 0 83n 0 83.03n {vdd})
 vr_in r_in 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
 vlatch_in latch_in 0 pwl(0 0 85n 0 85.03n {vdd})
-xdrive_s s_in 0 0 vbench vbench s sky130_fd_sc_hd__buf_2
+xdrive_started started_in 0 0 vbench vbench started sky130_fd_sc_hd__buf_2
+xdrive_stopped stopped_in 0 0 vbench vbench stopped sky130_fd_sc_hd__buf_2
 xdrive_r r_in 0 0 vbench vbench r sky130_fd_sc_hd__buf_2
 xdrive_rb r_in 0 0 vbench vbench rb sky130_fd_sc_hd__inv_2
 xdrive_latch latch_in 0 0 vbench vbench latch sky130_fd_sc_hd__buf_2
 
 * core
-xdut s r rb latch ph0 ph1 ph2 ph3 ck0 q0 qb0 vddro vdd 0 core
+xdut started stopped r rb latch ph0 ph1 ph2 ph3 ck0 q0 qb0 vddro vdd 0 core
 
 * phases and CK0 into sky130_fd_sc_hd inputs, Q0 and QB0 into the next counter stage
 xload_ph0 ph0 0 0 vbench vbench load_ph0 sky130_fd_sc_hd__inv_1

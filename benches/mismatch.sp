@@ -14,11 +14,12 @@ vstart_in start_in 0 pwl(0 0 3n 0 3.03n {vdd})
 vlatch_in latch_in 0 0
 xdrive_reset reset_in 0 0 vbench vbench r sky130_fd_sc_hd__buf_2
 xdrive_resetb reset_in 0 0 vbench vbench rb sky130_fd_sc_hd__inv_2
-xdrive_start start_in 0 0 vbench vbench s sky130_fd_sc_hd__buf_2
+xdrive_start start_in 0 0 vbench vbench started sky130_fd_sc_hd__buf_2
+xdrive_stop 0 0 0 vbench vbench stopped sky130_fd_sc_hd__buf_2
 xdrive_latch latch_in 0 0 vbench vbench latch sky130_fd_sc_hd__buf_2
 
 * core with its comparator, shifter and counter loads
-xcore s r rb latch ph0 ph1 ph2 ph3 ck0 q0 qb0 vddro vdd 0 core
+xcore started stopped r rb latch ph0 ph1 ph2 ph3 ck0 q0 qb0 vddro vdd 0 core
 xload_q0 q0 0 0 vbench vbench load_q0 sky130_fd_sc_hd__inv_1
 xload_qb0 qb0 0 0 vbench vbench load_qb0 sky130_fd_sc_hd__inv_1
 

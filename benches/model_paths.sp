@@ -28,9 +28,10 @@ xdrive_cal cal_in 0 0 vbench vbench cal sky130_fd_sc_hd__buf_2
 
 * quench and trigger
 xquench anode vq spkn vdd 0 quench
-xtrigger spkn stop window r cal s latch vdd 0 trigger
+xtrigger spkn stop window r cal started stopped latch vdd 0 trigger
 
-* S and LATCH into inverters close to the ring's input split. Both modes drive the same loads,
-* so the model takes only the difference of their delays from this run.
-xload_s s 0 0 vbench vbench load_s sky130_fd_sc_hd__inv_2
+* STARTED, STOPPED and LATCH into inverters close to the ring's inputs. Both modes drive the same
+* loads, so the model takes only the difference of their delays from this run.
+xload_started started 0 0 vbench vbench load_started sky130_fd_sc_hd__inv_2
+xload_stopped stopped 0 0 vbench vbench load_stopped sky130_fd_sc_hd__inv_2
 xload_latch latch 0 0 vbench vbench load_latch sky130_fd_sc_hd__inv_2

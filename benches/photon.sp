@@ -34,15 +34,16 @@ xdrive_window window_in 0 0 vbench vbench window sky130_fd_sc_hd__buf_2
 xdrive_reset reset_in 0 0 vbench vbench r sky130_fd_sc_hd__buf_2
 xdrive_cal 0 0 0 vbench vbench cal sky130_fd_sc_hd__buf_2
 
-* front end, trigger and the core that S and LATCH drive, wired as in the channel
+* front end, trigger and the core that STARTED, STOPPED and LATCH drive, wired as in the channel
 xquench anode vq spkn vdd 0 quench
-xtrigger spkn stop window r cal s latch vdd 0 trigger
+xtrigger spkn stop window r cal started stopped latch vdd 0 trigger
 xresetp rb r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in the channel
 xresetn rb r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in the channel
-xcore s r rb latch ph0 ph1 ph2 ph3 ck0 q0 qb0 vddro vdd 0 core
+xcore started stopped r rb latch ph0 ph1 ph2 ph3 ck0 q0 qb0 vddro vdd 0 core
 xtoggle1 qb0 rb q1 qb1 vdd 0 toggle
 cwire_spkn spkn 0 2f
-cwire_s s 0 3f
+cwire_started started 0 3f
+cwire_stopped stopped 0 3f
 cwire_rb rb 0 8f
 cwire_q0 qb0 0 1f
 
@@ -58,7 +59,7 @@ xload_q1 q1 0 0 vbench vbench load_q1 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(vddro) v(stop) v(spkn) v(s) v(xtrigger.stopped) v(xcore.t0)
+save v(vdd) v(vddro) v(stop) v(spkn) v(stopped) v(xcore.t0)
 
 * keep the search state in the constants plot, which every transient plot can see
 setplot const
@@ -82,7 +83,7 @@ let delays = vector(6)
 let interval_min = 0
 let decision = 0
 
-* first pass: a photon 15 ns ahead, for the ring's own LSB and the settled S-fall delay
+* first pass: a photon 15 ns ahead, for the ring's own LSB and the settled STOPPED delay
 tran 1p 20n 0 10p
 meas tran rail find v(vdd) at=1n
 meas tran railro find v(vddro) at=1n
@@ -92,8 +93,8 @@ meas tran rise_second when v(xcore.t0)=$&halfro rise=2
 meas tran rise_last when v(xcore.t0)=$&halfro rise=12
 let lsb = (rise_last - rise_second) / 80
 meas tran stop_settled when v(stop)=$&half rise=1
-meas tran fall_settled when v(s)=$&half fall=1
-let delay_settled = fall_settled - stop_settled
+meas tran stopped_settled when v(stopped)=$&half rise=1
+let delay_settled = stopped_settled - stop_settled
 
 * later passes: the STOP edge at 3.5 ns, the photon between 1.2 ns and 50 ps ahead of it
 alterparam tstop = 3.5n
@@ -109,7 +110,7 @@ while k < steps
   alterparam fine = $&shift_fine
   reset
   tran 1p $&tend 0 10p
-  meas tran stopped_end find v(xtrigger.stopped) at=$&tend
+  meas tran stopped_end find v(stopped) at=$&tend
   if stopped_end > half
     let taken_early = shift
     let moved_early = 1
@@ -124,7 +125,7 @@ let decision = taken_early
 let resolution_fs = (missed_late - taken_early) * 1e15
 print bracket_ok resolution_fs
 
-* sample the S-fall delay at photons ahead of the decision point
+* sample the STOPPED delay at photons ahead of the decision point
 let distances[0] = 0.01p
 let distances[1] = 0.03p
 let distances[2] = 0.1p
@@ -141,9 +142,9 @@ while k < 6
   reset
   tran 1p $&tend 0 10p
   meas tran stop_rise when v(stop)=$&half rise=1
-  meas tran s_fall when v(s)=$&half fall=1
+  meas tran stopped_rise when v(stopped)=$&half rise=1
   meas tran spkn_fall when v(spkn)=$&half fall=1
-  let delays[k] = s_fall - stop_rise
+  let delays[k] = stopped_rise - stop_rise
   if k = 0
     let interval_min = stop_rise - spkn_fall
   end

@@ -137,11 +137,11 @@ overflow.
      - default
      - meaning
    * - OFFSET
-     - -1
-     - raw code of a zero interval at tt, normal mode, from the model bench
+     - 0
+     - raw code of a zero interval, normal mode, from the model bench over the corners
    * - CAL_OFFSET
-     - -1
-     - the same in calibration mode
+     - 0
+     - the same in calibration mode, from the calmode bench over the corners
    * - STOP_PERIOD_PS
      - 50,000
      - T_STOP in ps. The widths of time_ps and lsb_fs follow from it

@@ -64,8 +64,8 @@ Plan review
      - The start and stop path offset and the jitter's worst case were left out of the calibrated
        error budget.
      - moderate
-     - The interval is defined at the trigger's inputs, S comes from two identical flip-flops
-       through one gate, the typical offset is a constant subtracted by the assembler, and its
+     - The interval is defined at the trigger's inputs, STARTED and STOPPED come from two
+       identical flip-flops and cross into VDDRO on identical gates, the typical offset is a constant subtracted by the assembler, and its
        spread and the jitter are budgeted.
      - ``model`` bench (offset per corner and VDDRO from the channel's ring runs) and the
        ``jitter`` stretch row.
@@ -257,11 +257,13 @@ below came up while they were checked against the transistors.
      - The ring starts later after S rises than it stops after S falls, by 200 to 550 ps over
        corners and VDDRO, so one fixed offset leaves up to 2.6 LSB at ff_cold and 1.98 V.
      - serious
-     - S crosses into VDDRO on a cross-coupled pair timed by its NMOS edges, the pass gate that
-       makes SDD is twice as wide, and the assembler subtracts the typical offset (OFFSET and
-       CAL_OFFSET = -1). Not enough: ff_cold still reads 1.3 LSB beyond the other corners.
-     - ``calibrated`` row (model, missed at ff_cold, listed), ``calmode`` row (missed at ff_cold,
-       listed).
+     - The core takes STARTED and STOPPED from the trigger instead of S. Each rises once a
+       conversion and crosses into VDDRO on the fall of an identical NMOS-driven node, and EN and
+       ENB are formed on VDDRO, so the start and the stop are edges of one kind. The offset is
+       now -0.2 to +0.5 LSB over corners and VDDRO, and the assembler subtracts OFFSET = 0 and
+       CAL_OFFSET = 0.
+     - ``calibrated`` row (model, every corner), ``calmode`` row (every corner), planted
+       ``enable_length`` fault.
    * - 20
      - With VDDRO below the corner's value (ss_hot at 1.5 V) a T3 rise that the freeze
        regenerates back still reaches the counter through the slow level shifter, and the code

@@ -105,7 +105,7 @@ Photon bench lost its search state
 Comparator near mid-rail at ss_cold
    With 100 mV around 0.75 V the comparator takes 820 ps to decide, because the input pair is
    barely on. The comparators see regenerated inputs, where they decide in 187 ps, because LATCH
-   rises about 0.8 ns after S falls.
+   rises about 0.8 ns after STOPPED rises.
 
 Level shifter and toggle stage
 ------------------------------
@@ -245,8 +245,14 @@ Calibration short with the drawn core
    start against its stop then spread over 0.5 LSB across the corners in a core-alone run, but
    in the channel ff_cold still starts about 120 ps later than tt against its stop. The
    calibration code reads within 0.92 LSB at tt and 0.62 LSB at ss_cold with CAL_OFFSET = -1,
-   but 1.12 LSB at ss_hot and 2.64 LSB at ff_cold.
-   Not fixed.
+   but 1.12 LSB at ss_hot and 2.64 LSB at ff_cold. The cause was that S is one signal whose rise
+   starts the ring and whose fall stops it: every VDD-to-VDDRO crossing of one signal has a
+   rising and a falling edge of different kinds, and the difference moves with VDD against VDDRO.
+   The core now takes the trigger's two flip-flop outputs, STARTED and STOPPED, instead of S. Each
+   rises once a conversion and crosses into VDDRO on the fall of an identical NMOS-driven node, and
+   the ring's enable is formed from the two on VDDRO alone, so the start and the stop are timed by
+   edges of one kind at every corner. The enable latency fell from about 750 ps to about 200 ps,
+   and the calibration code reads within 0.41 LSB at ff_cold and 0.25 LSB at tt.
 
 Channel offset over VDDRO and corners
    The model's zero-interval offset is -0.6 to -1.1 LSB at tt, ss_hot and ss_cold over VDDRO 1.5
@@ -254,7 +260,9 @@ Channel offset over VDDRO and corners
    there against its stop latency and the LSB is shortest. With OFFSET = -1 the calibrated 60 ns
    error is within 0.85 LSB at three corners and reaches 2.18 LSB at ff_cold and VDDRO 1.98 V.
    OFFSET = -2 moves the worst to 1.78 LSB at ss_cold and puts tt at 1.74 LSB, so the assembler
-   keeps the typical value. Not fixed.
+   kept the typical value. With the ring started and stopped by STARTED and STOPPED (above) the
+   offset is -0.2 to +0.5 LSB at every corner and VDDRO, OFFSET is 0, and the calibrated error is
+   within 0.97 LSB at every corner.
 
 Planted keeper slip stalled the ring
    A ring keeper drawn ten times too wide stops the ring, so the lsb row gives no figure and the

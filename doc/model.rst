@@ -101,10 +101,10 @@ Where each parameter comes from
    * - *F*
      - the same runs, STOP bisected onto the edge at which a transition is just kept. The kept
        transitions are counted on the ring nodes over the whole run, five stage delays or 2 ns
-       after S falls, and a crossing that the next crossing of the same node undoes counts as none
+       after STOPPED rises, and a crossing that the next crossing of the same node undoes counts as none
    * - *C*
-     - quench and trigger alone (``benches/model_paths.sp``): SPKN and STOP to S in normal mode,
-       the first STOP edge to S in calibration mode, and the calibration stop path from the
+     - quench and trigger alone (``benches/model_paths.sp``): SPKN to STARTED and STOP to STOPPED
+       in normal mode, the first STOP edge to STARTED in calibration mode, and the calibration stop path from the
        difference of the STOP-to-STOPCLK delays of the two modes
    * - :math:`S_i`, :math:`I_Q`, :math:`I_{QB}`, :math:`\partial I / \partial V_{th}`
      - one ring stage (``benches/model_noise.sp``) with A at VDDRO and AB at ground, both outputs

@@ -6,7 +6,7 @@ CMOS Technology" (Henderson et al., IEEE Journal of Solid-State Circuits, 2019),
 (circuit architecture) and section II B (TDC calibration). The topology is kept: a passive quench
 on one thick-oxide NMOS, a thick-oxide inverter into the logic supply, a start/stop trigger of two
 flip-flops gated by WINDOW, a 4-stage pseudo-differential gated ring on its own supply that
-regenerates its nodes when S falls, balanced dynamic comparators, a cross-coupled level shifter
+regenerates its nodes when it stops, balanced dynamic comparators, a cross-coupled level shifter
 into a ripple counter, and a calibration against the STOP period. This page lists what changed on
 SKY130 and why. Figures of levelstamp name the run that made them. Figures of the original are
 quoted from the paper's text, and device sizes of the original are not given there.
@@ -46,7 +46,9 @@ quench and its inverter stay on the kit's thick oxide, which is the 5 V ``g5v0d1
 here. The ring keeps its own supply for the same two reasons as in the original (tuning the LSB
 and isolating the timing from logic noise). Its range of 1.5 to 1.98 V is set by the
 specification, and every crossing from VDDRO into VDD must work with VDDRO up to 0.36 V above VDD
-and 0.48 V below it.
+and 0.48 V below it. The ring is started and stopped by the two trigger flip-flop outputs STARTED and
+STOPPED, each of which crosses into VDDRO on the fall of an identical NMOS-driven node, so that the
+start and the stop are timed by edges of one kind at every pair of supplies.
 
 Resolution and range
 --------------------
@@ -102,7 +104,7 @@ gm/ID and inverter-delay tables (``make tables``) and then from the drawn core's
        on the PMOS for idle leakage
    * - keepers
      - NMOS 0.42/0.15, PMOS 0.84/0.18
-     - weak against the drivers while running, strong enough to regenerate when S falls
+     - weak against the drivers while running, strong enough to regenerate when the ring stops
    * - comparator input pair
      - minimum width
      - the keepers bring the nodes to the rails before LATCH, so only loading matters

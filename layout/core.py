@@ -12,7 +12,7 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "core.gds"
 PICTURE = ROOT / "doc" / "core_layout.png"
-PORTS = "S R RB LATCH PH0 PH1 PH2 PH3 CK0 Q0 QB0 VDDRO VDD VSS".split()
+PORTS = "STARTED STOPPED R RB LATCH PH0 PH1 PH2 PH3 CK0 Q0 QB0 VDDRO VDD VSS".split()
 NODES = ["T0", "TB0", "T1", "TB1", "T2", "TB2", "T3", "TB3"]
 # ring node tracks keep each node away from its complement
 NODES_ORDER = ["T0", "T1", "T2", "T3", "TB0", "TB1", "TB2", "TB3"]
@@ -99,8 +99,6 @@ def block_of(device):
     stage = re.match(r"xring_XSTAGE(\d)_", name)
     if stage:
         return f"stage{stage.group(1)}"
-    if re.match(r"xring_XE[1-4]$", name):
-        return "split"
     if name.startswith("xring_"):
         return "enable"
     compare = re.match(r"xcompare(\d)_", name)
@@ -838,18 +836,17 @@ def build():
     print(f"ring stages mirrored {code:04b}, comparators in order {slots}, longest node {lengths[0]:.2f} um")
     print(f"node lines from the NMOS side: {' '.join(lines)}")
 
-    others = {name: Block(name, groups[name], rails[name], outside) for name in ("split", "enable", "shifter", "toggle")}
+    others = {name: Block(name, groups[name], rails[name], outside) for name in ("enable", "shifter", "toggle")}
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     top = library.new_cell("core")
     canvas = Canvas(top)
 
-    # place the rows: split, enable and the ring over the comparators, shifter and toggle
+    # place the rows: enable and the ring over the comparators, shifter and toggle
     # (x, y, mirrored in y, mirrored in x)
     place = {"ring": (0.0, 0.0, False, False)}
     x = 0.0
-    for name in ("enable", "split"):
-        x -= others[name].width + BLOCK_GAP
-        place[name] = (x, 0.0, False, False)
+    x -= others["enable"].width + BLOCK_GAP
+    place["enable"] = (x, 0.0, False, False)
     for node, (left, flipped) in places.items():
         place[f"compare{node}"] = (left + compares[node].width if flipped else left, -UNDER, True, flipped)
     x = 0.0
@@ -861,7 +858,7 @@ def build():
         place[name] = (x, -UNDER, True, False)
         x += others[name].width + BLOCK_GAP
     # the shifter and toggle stage are drawn last, so that resizing them moves nothing before them
-    blocks = {"split": others["split"], "enable": others["enable"], "ring": ring}
+    blocks = {"enable": others["enable"], "ring": ring}
     blocks.update({f"compare{stage}": compares[stage] for stage in range(4)})
     blocks.update(shifter=others["shifter"], toggle=others["toggle"])
 

@@ -49,7 +49,7 @@ BENCHES = {
     "carry": dict(kind="sweep", first=28, bins=5),
 }
 
-PROBES = ["stop", "latch", "xdut.spkn", "xdut.s", "xdut.xcore.t0", "xdut.xcore.t1", "xdut.xcore.t2",
+PROBES = ["stop", "latch", "xdut.spkn", "xdut.started", "xdut.stopped", "xdut.xcore.t0", "xdut.xcore.t1", "xdut.xcore.t2",
           "xdut.xcore.t3", "vdd", "vddro", "code_valid"] + [f"c{bit}" for bit in range(11)]
 
 
@@ -111,14 +111,14 @@ def ring_map(time, probe, mapped):
     if len(rises[0]) < mapped:
         raise MeasurementError(f"T0 rose {len(rises[0])} times, {mapped} are needed")
     period = (rises[0][mapped - 1] - rises[0][1]) / (mapped - 2)
-    s_rise = first(crossings(time, probe["xdut.s"], half, True), "rise of S")
-    s_fall = first(crossings(time, probe["xdut.s"], half, False), "fall of S")
+    started = first(crossings(time, probe["xdut.started"], half, True), "rise of STARTED")
+    stopped = first(crossings(time, probe["xdut.stopped"], half, True), "rise of STOPPED")
     stop_rise = first(crossings(time, probe["stop"], half, True), "rise of STOP")
     photon = first(crossings(time, probe["xdut.spkn"], half, False), "fall of SPKN")
     fall_first = first(falls[0], "fall of T0")
 
-    # Freeze delay: S falling after STOP, plus the ring's enable delay taken from its start
-    freeze_delay = s_fall - stop_rise + (fall_first - s_rise - period / 8)
+    # Freeze delay: STOPPED rising after STOP, plus the ring's enable delay taken from its start
+    freeze_delay = stopped - stop_rise + (fall_first - started - period / 8)
     return RingMap(period, falls, rises, freeze_delay, photon, mapped)
 
 

@@ -22,7 +22,7 @@ CHANNEL_VDDRO = 1.8
 
 # Ring runs on the channel without its assembler: photon at PHOTON, then the ring is mapped over MAPPED periods
 # after its first, and the freeze is bisected on a transition after the mapped ones. A stopped
-# ring is read SETTLE stage delays after S falls.
+# ring is read SETTLE stage delays after STOPPED rises.
 PHOTON = conversions.PHOTON
 MAPPED = 2
 PROBE_LEAD = 5
@@ -41,7 +41,7 @@ CAL_FIRST = 3e-9
 # Channel run: T0 rises 2 to 22, as the lsb bench takes them
 CHANNEL_RISES = (2, 22)
 
-RING_PROBES = ["xdut.xcore.t0", "xdut.xcore.t1", "xdut.xcore.t2", "xdut.xcore.t3", "xdut.spkn", "xdut.s", "stop"]
+RING_PROBES = ["xdut.xcore.t0", "xdut.xcore.t1", "xdut.xcore.t2", "xdut.xcore.t3", "xdut.spkn", "stop"]
 STAGE = "xstage"
 NOISE_DEVICES = {
     "q": [("xn1", "nfet"), ("xn2", "nfet"), ("xk1", "nfet"), ("xk2", "pfet")],
@@ -162,14 +162,14 @@ def edge_after(time, values, level, rising, after, what):
 
 
 def path_delays(simulator):
-    """Trigger delays from SPKN and STOP to S, and the calibration mode's difference, on quench and trigger alone.
+    """Trigger delays from SPKN to STARTED and from STOP to STOPPED, and the calibration mode's difference, on quench and trigger alone.
 
     The stop flip-flop sees the same D and load in both modes, so the calibration stop delay is
     the normal one plus the difference of the STOP-to-STOPCLK delays, taken at the first STOP
     edge of a calibration. That edge comes after a long idle, as the 16th does after a 50 ns STOP
     period, and the run needs no 16 periods."""
     half = simulator.vdd / 2
-    probes = ["spkn", "s", "stop", "xtrigger.stopclk"]
+    probes = ["spkn", "started", "stopped", "stop", "xtrigger.stopclk"]
 
     # Normal mode
     simulator.command("alter vcal_in dc = 0")
@@ -179,8 +179,8 @@ def path_delays(simulator):
     time, probe = vectors(simulator, probes)
     photon = first(conversions.crossings(time, probe["spkn"], half, False), "fall of SPKN")
     stop = first(conversions.crossings(time, probe["stop"], half, True), "rise of STOP")
-    start = edge_after(time, probe["s"], half, True, photon, "rise of S") - photon
-    end = edge_after(time, probe["s"], half, False, stop, "fall of S") - stop
+    start = edge_after(time, probe["started"], half, True, photon, "rise of STARTED") - photon
+    end = edge_after(time, probe["stopped"], half, True, stop, "rise of STOPPED") - stop
     clock = edge_after(time, probe["xtrigger.stopclk"], half, True, stop, "rise of STOPCLK") - stop
 
     # Calibration mode from its first STOP edge, CAL set while R is high
@@ -190,7 +190,7 @@ def path_delays(simulator):
     simulator.command(f"tran 10p {CAL_FIRST + 2e-9:.6e} 0 {TMAX}")
     time, probe = vectors(simulator, probes)
     edge = first(conversions.crossings(time, probe["stop"], half, True), "rise of STOP in calibration")
-    cal_start = edge_after(time, probe["s"], half, True, edge, "rise of S in calibration") - edge
+    cal_start = edge_after(time, probe["started"], half, True, edge, "rise of STARTED in calibration") - edge
     cal_clock = edge_after(time, probe["xtrigger.stopclk"], half, True, edge, "rise of STOPCLK in calibration") - edge
     simulator.command("alter vcal_in dc = 0")
     cal_end = end + cal_clock - clock
@@ -310,7 +310,7 @@ def main():
         # Trigger paths in both modes on quench and trigger alone
         (folder / "model_paths.sp").write_text(conversions.bench_deck("model_paths.sp", header, netlist, "model trigger paths"))
         simulator.command(f"source {folder / 'model_paths.sp'}")
-        simulator.command("save v(spkn) v(s) v(stop) v(xtrigger.stopclk)")
+        simulator.command("save v(spkn) v(started) v(stopped) v(stop) v(xtrigger.stopclk)")
         paths = path_delays(simulator)
 
         # Ring runs on the channel without its assembler

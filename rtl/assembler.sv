@@ -9,8 +9,8 @@
 // and the Q7 edge detector after the counter's reset has brought Q7 low, so that fall is never
 // counted. CAL may change only while R is high, because it is read directly at capture.
 module assembler #(
-    parameter int OFFSET = -1,
-    parameter int CAL_OFFSET = -1,
+    parameter int OFFSET = 0,
+    parameter int CAL_OFFSET = 0,
     parameter int STOP_PERIOD_PS = 50_000,
     parameter int WRAP_BITS = 5,
     localparam int CODE_BITS = 11,

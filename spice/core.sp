@@ -1,8 +1,8 @@
 * Ring core
-.subckt core S R RB LATCH PH0 PH1 PH2 PH3 CK0 Q0 QB0 VDDRO VDD VSS
+.subckt core STARTED STOPPED R RB LATCH PH0 PH1 PH2 PH3 CK0 Q0 QB0 VDDRO VDD VSS
 
 * ring
-xring S R T0 T1 T2 T3 TB0 TB1 TB2 TB3 VDDRO VDD VSS ring
+xring STARTED STOPPED R T0 T1 T2 T3 TB0 TB1 TB2 TB3 VDDRO VSS ring
 
 * phase comparators, INP on T and INN on TB
 xcompare0 T0 TB0 LATCH PH0 VDD VSS comparator

@@ -30,45 +30,42 @@ XR3 QB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XR4 QB VDDRO VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy matching XR1
 .ends
 
-.subckt ring S R T0 T1 T2 T3 TB0 TB1 TB2 TB3 VDDRO VDD VSS
+.subckt ring STARTED STOPPED R T0 T1 T2 T3 TB0 TB1 TB2 TB3 VDDRO VSS
 
-* S is split on VDD into a true and a complement copy, which cross into VDDRO on a cross-coupled
-* pair. X falls at the start and Y at the stop, each pulled down by an NMOS driven from VDD, so
-* the timed edges are of one kind whether VDD is above or below VDDRO. The ring stops when ENB
-* rises, after Y falls, and starts when the later of EN's rise (after X falls) and ENB's fall
-* (after the slow rise of Y) arrives. In the channel the two come within 60 ps of each other at
-* every corner.
+* The start and the stop each arrive as the rise of a trigger flip-flop's Q on VDD, and each crosses
+* into VDDRO on the fall of an identical NMOS-driven node, so the ring's start and stop are timed by
+* edges of one kind whether VDD is above or below VDDRO. Everything after the crossing runs on
+* VDDRO and scales with the ring's own stage delay.
 
-* split S on VDD
-XE1 SBD S VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on S, drives the gate of XE7
-XE2 SBD S VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced rise and fall on VDD
-XE3 SDD VDD S VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pass gate twice the first size, so SDD rises fast into the 2 um gate of XE5, which brought the ring's start 120 to 170 ps closer to its stop
-XE4 SDD VSS S VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the rising SDD, twice the first size as XE3
+* cross STARTED and STOPPED into VDDRO
+XE1 SA STARTED VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls SA down at the start, gate on VDD whether VDD is above or below VDDRO
+XE2 SA STARTED VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak hold, L 0.5 so that it leaks 0.3 nA with its gate 0.36 V below VDDRO at ff and 85 C
+XE3 SA RSTB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ raises SA while R is high, so the ring is held off through a reset
+XE4 SB STOPPED VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XE1
+XE5 SB STOPPED VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XE2
+XE6 SB RSTB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XE3, so SB is ready before the next start
 
-* cross into VDDRO
-XE5 X SDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XE6 in width, so it pulls X down against XE6 with its gate at VDD 1.62 V and VDDRO 1.98 V
-XE6 X Y VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled, weak so that XE5 wins, L 0.18 for idle leakage
-XE7 Y SBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XE5
-XE8 Y X VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XE6
+* invert SA and SB
+XE7 SAB SA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls at a reset, not timed
+XE8 SAB SA VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rises at the start into the NAND, off when idle so L 0.18
+XE9 SBB SB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XE7
+XE10 SBB SB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rises at the stop into the NOR, as XE8
 
-* XE11 is kept weak so that EN rises about when ENB falls. A stronger XE11 leaves ENB's fall, which
-* waits for the slow rise of Y, to set the start alone.
+* EN is started and not stopped
+XE11 ENN SAB ENNMID VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two into the 21 um EN driver
+XE12 ENNMID SB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two into the 21 um EN driver
+XE13 ENN SAB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once started, L 0.18
+XE14 ENN SB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ raises ENN at the stop, sized so the stop comes as late after STOPPED as the start after STARTED
+XE15 EN ENN VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ sixteen 3.2 um footer gates
+XE16 EN ENN VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three times XE15, off when idle so L 0.18
 
-* EN branch
-XE9 XA X VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same input as XE15 so X and Y are loaded alike
-XE10 XA X VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XE16, off when idle so L 0.18
-XE11 XB XA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak into XE13 and XE14, delays the rise of EN to about the fall of ENB
-XE12 XB XA VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ the fall of EN is not timed, so it keeps the first size
-XE13 EN XB VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ eight 3.2 um gates, edge close to a ring node's
-XE14 EN XB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three times XE13, off when idle so L 0.18
-
-* ENB branch
-XE15 YA Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XE9
-XE16 YA Y VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ width as XE10, on when idle so L 0.15
-XE17 YB YA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of three into XE19 and XE20
-XE18 YB YA VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times XE17, off when idle
-XE19 ENB YB VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ eight 5.6 um PMOS gates, heavier than EN's load
-XE20 ENB YB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2.5 times XE19, on when idle
+* ENB is not started or stopped
+XE17 ENBN SA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR into the 22 um ENB driver
+XE18 ENBN SBB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lowers ENBN at the stop
+XE19 ENBNMID SA VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack of two, raises ENBN at the start, off when idle so L 0.18
+XE20 ENBN SBB ENBNMID VDDRO sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack of two, off once stopped
+XE21 ENB ENBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ sixteen 5.6 um header gates, heavier than EN's load
+XE22 ENB ENBN VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2.5 times XE21, on when idle
 
 * reset input
 XI1 RSTB R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset is slow, minimum

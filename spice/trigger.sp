@@ -31,8 +31,8 @@ XM14 MASTERB CKN QN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436
 * hold the slave, R clears Q and sets QN
 XM15 Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, falling Q not timed
 XM16 Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset only
-XM17 Q QN SLAVEMID VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the stop edge
-XM18 SLAVEMID R VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the stop edge
+XM17 Q QN SLAVEMID VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the ring's start or stop edge
+XM18 SLAVEMID R VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the ring's start or stop edge
 XM19 QN RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset only
 XM20 QN Q SLAVEKN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
 XM21 SLAVEKN CKN SLAVEKR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
@@ -69,8 +69,8 @@ XM14 MASTERB CKN QN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436
 * hold the slave, R clears Q and sets QN
 XM15 Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, falling Q not timed
 XM16 Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset only
-XM17 Q QN SLAVEMID VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the stop edge
-XM18 SLAVEMID R VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the stop edge
+XM17 Q QN SLAVEMID VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the ring's start or stop edge
+XM18 SLAVEMID R VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ stack of two, rising Q is the ring's start or stop edge
 XM19 QN RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset only
 XM20 QN Q SLAVEKN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
 XM21 SLAVEKN CKN SLAVEKR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
@@ -79,7 +79,7 @@ XM23 QN Q SLAVEKP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 p
 XM24 SLAVEKP CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
 .ends
 
-.subckt trigger SPKN STOP WINDOW R CAL S LATCH VDD VSS
+.subckt trigger SPKN STOP WINDOW R CAL STARTED STOPPED LATCH VDD VSS
 
 * invert reset and mode
 XM1 RB R VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives six flip-flops
@@ -174,18 +174,11 @@ XM116 STOPCLK CALCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.2 ad=0.638 as=0.
 XSTART WINDOW STARTCLK R RB STARTED STARTEDB VDD VSS trigger_flop
 XSTOP ARM STOPCLK R RB STOPPED STOPPEDB VDD VSS trigger_flop
 
-* form S from STARTEDB and STOPPED
-* R holds S low because STOPPED clears a little before STARTEDB sets on a reset.
-XM31 S STARTEDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as the STOPPED NMOS
-XM32 S STOPPED VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ falling S is the stop edge, 3 fF of ring enable
-XM33 S R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outpulls the stack while the flip-flops reset
-XM34 SMID STOPPED VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ stack of two, rising S is the start edge
-XM35 S STARTEDB SMID VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ stack of two, rising S is the start edge
-XM36 SPARE2 STOPPEDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ dummy, mirrors S on the other flip-flop
-XM37 SPARE2 STARTED VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ dummy, mirrors S on the other flip-flop
-XM38 SPARE2 R VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, mirrors S on the other flip-flop
-XM39 SPARE2MID STARTED VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ dummy, mirrors S on the other flip-flop
-XM40 SPARE2 STOPPEDB SPARE2MID VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ dummy, mirrors S on the other flip-flop
+* match the loads of STARTED and STOPPED
+* The ring's start and stop are the rises of STARTED and STOPPED, so STOPPED carries a dummy gate
+* load equal to the divider clear and ARM gates that STARTED drives.
+XM31 SPARE2 STOPPED VSS VSS sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 ad=0.3132 as=0.3132 pd=3.32 ps=3.32 $ dummy, XM41 and XM67 less XM73 and XM82
+XM32 SPARE2 STOPPED VDD VDD sky130_fd_pr__pfet_01v8 w=1.08 l=0.2 ad=0.3132 as=0.3132 pd=3.32 ps=3.32 $ dummy, XM43 and XM69 less XM74 and XM84
 
 * divide STOP by 16
 * The divider is held clear in normal mode and, in calibration mode, until the start.

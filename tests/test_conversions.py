@@ -34,7 +34,8 @@ def ring_probes(periods=12, stop_at=None):
                        + [START + (node + 5 + 8 * m) * lsb for m in range(periods + 1)])
         probe[f"xdut.xcore.t{node}"] = ramp(time, edges, first_high=True)
     stop = stop_at or START + periods * PERIOD - PERIOD / 2
-    probe["xdut.s"] = ramp(time, [START - 300e-12, stop + 400e-12])
+    probe["xdut.started"] = ramp(time, [START - 300e-12])
+    probe["xdut.stopped"] = ramp(time, [stop + 400e-12])
     probe["stop"] = ramp(time, [stop])
     probe["xdut.spkn"] = ramp(time, [START - 700e-12], first_high=True)
     return time, probe
@@ -73,7 +74,7 @@ def test_transitions_beyond_the_map_are_extrapolated():
 def test_freeze_delay_from_start_and_stop():
     time, probe = ring_probes()
     ring = conversions.ring_map(time, probe, mapped=8)
-    # S falls 400 ps after STOP; the first transition comes one LSB plus 300 ps after S rises
+    # STOPPED rises 400 ps after STOP; the first transition comes one LSB plus 300 ps after STARTED
     assert ring.freeze_delay == pytest.approx(400e-12 + 300e-12, abs=1e-12)
     assert ring.photon == pytest.approx(START - 700e-12, abs=1e-12)
     stop = ring.stop_for(12)
@@ -105,7 +106,7 @@ def test_deck_takes_the_drawn_core_when_signoff_gives_it(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* corner\n.temp 85\n.param vdd=1.62\n.param vddro=1.98\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ring S R\n.ends\n")
+    netlist.write_text(".subckt ring STARTED STOPPED R\n.ends\n")
     text = conversions.deck(header, netlist)
     assert "spice/core.sp" in text
     assert "benches/spad.sp" in text and "spice/levelstamp.sp" in text
@@ -113,5 +114,5 @@ def test_deck_takes_the_drawn_core_when_signoff_gives_it(tmp_path):
     assert "$ROOT" not in text
     # The corner's parameters come after the fixture's own defaults
     assert text.rindex(".param vdd=1.62") > text.index(".param vdd=1.8")
-    netlist.write_text("* core, extracted\n.subckt core S R RB\n.ends\n")
+    netlist.write_text("* core, extracted\n.subckt core STARTED STOPPED R RB\n.ends\n")
     assert "spice/core.sp" not in conversions.deck(header, netlist)

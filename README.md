@@ -10,14 +10,14 @@ through a cross-coupled level shifter, counts ring periods. A SystemVerilog asse
 and count into an 11-bit code whose LSB is one ring stage delay (the ring period over 8).
 
 ```
- bench SPAD          quench               trigger                   core                             assembler
- VHV-|<-ANODE-+-[MQ g5v0, gate VQ]     +--------------+  S   +-------------------------+ PH[3:0] +------------+
-              +-[thick inv]-SPKN ----->| mux (CAL)    |----->| ring on VDDRO, T/TB[3:0]|-------->| decode     |
- STOP -----+-----[replica thick inv]-->| start FF     |      | 4x comparator into VDD  | CK0     | offsets    |-> CODE
-           +-------------------------->| stop FF, /16 |      | levelshift -> toggle #0 |-------->| LATCH sync |-> CODE_VALID
- WINDOW, R, CAL ---------------------->| LATCH delay  |LATCH>|                         | Q0      |            |
-                                       +--------------+      +-------------------------+ Q[7:1]  | (sc_hd)    |
-                                                              toggle #1..#7 (ripple) ----------->+------------+
+ bench SPAD          quench               trigger                       core                             assembler
+ VHV-|<-ANODE-+-[MQ g5v0, gate VQ]     +--------------+          +-------------------------+ PH[3:0] +------------+
+              +-[thick inv]-SPKN ----->| mux (CAL)    |-STARTED->| ring on VDDRO, T/TB[3:0]|-------->| decode     |
+ STOP -----+-----[replica thick inv]-->| start FF     |-STOPPED->| 4x comparator into VDD  | CK0     | offsets    |-> CODE
+           +-------------------------->| stop FF, /16 |          | levelshift -> toggle #0 |-------->| LATCH sync |-> CODE_VALID
+ WINDOW, R, CAL ---------------------->| LATCH delay  |-LATCH--->|                         | Q0      |            |
+                                       +--------------+          +-------------------------+ Q[7:1]  | (sc_hd)    |
+                                                                  toggle #1..#7 (ripple) ----------->+------------+
 ```
 
 ## Results
