@@ -286,3 +286,14 @@ below came up while they were checked against the transistors.
      - The bench takes at most 25 ps a step. The slip now reads 145.5 ps, under the row, and
        stays planted as a listed miss.
      - ``lsb`` row of ``signoff/core.toml``, and its fault entry.
+   * - 23
+     - With the ring started and stopped by STARTED and STOPPED, a reset clears both flip-flops
+       at once, and SA and SB would rise only through their weak 0.42/0.5 um hold devices, so the
+       ring could run during R or start late after it. In the held state at VDD 1.62 V and
+       VDDRO 1.98 V the hold devices sit 0.36 V below their sources at 85 C.
+     - moderate
+     - RSTB raises SA and SB through their own PMOS while R is high, so the ring is held off
+       through a reset and both are ready before the next start. The hold devices are 0.5 um
+       long, which leaves them at 0.3 nA in that state.
+     - Every channel bench resets before it converts (``convert``, ``calmode`` at every corner),
+       and ``idle_current_low_vdd`` (project row, ff_cold at 85 C and VDD 1.62 V).
