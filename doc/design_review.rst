@@ -137,8 +137,8 @@ Second review
      - The ``stall`` bench (no row, run with ``signoff sim ... stall --corner C --at held=0`` and
        ``held=1``) holds both states at every corner with the 2.2/2.6 um devices: the held-high
        node sags to 0.83 V at ff_cold and CK0 moves by under 2 mV. The ``carry`` bench runs across
-       both T3 edges at every corner. A bisection of the stop time onto
-       both T3 decision points in the ``carry`` bench is pending.
+       both T3 edges at every corner and bisects the stop onto both T3 decision points to a
+       bracket of about 1 fs (``carry_decisions`` row).
    * - S3
      - A Q7 wrap just before the stop reaches the assembler after LATCH, so the last wrap is lost
        and a calibration code loses 2048 counts.

@@ -35,6 +35,11 @@ FORK_MARGIN = 20e-12
 # Each edge is bisected within REACH LSB of its estimate, to 12 / 2**8 = 0.05 LSB
 BISECTIONS = 8
 REACH = 6
+# The carry bench follows both T3 edges of its sweep onto their decision points, a bracket of
+# 12 / 2**20 LSB (about 1 fs), and every code read inside the last DECIDING steps must be one of
+# the two codes that meet there
+DECISION_BISECTIONS = 20
+DECIDING = 12
 
 # The first pass stops FIRST_STOP after the photon and maps MAPPED rises of T0, enough at the
 # slowest ring (about 1.7 ns a period at ss_cold). Later transitions are extrapolated by whole
@@ -46,7 +51,7 @@ BENCHES = {
     "convert": dict(kind="pair", reference=19, long_time=20e-9),
     "interval": dict(kind="pair", reference=19, long_periods=140),
     "sweep": dict(kind="sweep", first=12, bins=9),
-    "carry": dict(kind="sweep", first=28, bins=5),
+    "carry": dict(kind="sweep", first=28, bins=5, decisions=True),
 }
 
 PROBES = ["stop", "latch", "xdut.spkn", "xdut.started", "xdut.stopped", "xdut.xcore.t0", "xdut.xcore.t1", "xdut.xcore.t2",
@@ -208,21 +213,57 @@ def long_lsb(pairs):
     return extra
 
 
-def find_edge(channel, estimate, lsb, number):
-    """The stop interval at which the channel starts to read number transitions, bisected within REACH LSB of the estimate.
-
-    The assembler reads number less its OFFSET. The ring map takes its freeze delay from the
-    ring's start, and the ring stops faster than it starts, which puts an edge up to about four
-    LSB off at ff_cold, so every stop is placed from a bisected edge. The shared run must be paused
-    before the window."""
-    code = number - model.assembler_offsets()[0]
-    low, high = estimate - REACH * lsb, estimate + REACH * lsb
-    for _ in range(BISECTIONS):
+def bisect(channel, low, high, code, steps):
+    """The bracket [low, high] of stop intervals halved steps times onto the first that reads code, and the codes read."""
+    readings = []
+    for _ in range(steps):
         middle = (low + high) / 2
         found = channel.convert(middle, advance=False)[0]
-        print(f"bisection: {middle * 1e12:.2f} ps reads {found:.0f}", file=sys.stderr)
+        print(f"bisection: {middle * 1e12:.6f} ps reads {found:.0f}", file=sys.stderr)
+        readings.append(int(found))
         low, high = (low, middle) if found >= code else (middle, high)
-    return (low + high) / 2
+    return low, high, readings
+
+
+def find_edge(channel, estimate, lsb, number, bracket=False):
+    """The stop interval at which the channel starts to read number transitions, bisected within REACH LSB of the estimate.
+
+    The assembler reads number less its OFFSET. Every stop is placed from a bisected edge rather
+    than from the ring map's freeze delay, which is taken from the ring's start. The shared run must
+    be paused before the window."""
+    code = number - model.assembler_offsets()[0]
+    low, high, _ = bisect(channel, estimate - REACH * lsb, estimate + REACH * lsb, code, BISECTIONS)
+    return (low, high) if bracket else (low + high) / 2
+
+
+def decision_misses(readings, code):
+    """Codes read near the decision point of code that are neither code nor code - 1 (no valid code included)."""
+    if not readings:
+        raise MeasurementError(f"no conversion was read at the decision point of code {code}")
+    return sum(found not in (code - 1, code) for found in readings)
+
+
+def decisions(channel, bracket, lsb, number):
+    """Misses at the decision points of both T3 edges of the carry sweep, which starts at the T3 fall of code number.
+
+    The T3 fall ends a counter period at code number and the T3 rise, where the counter
+    increments, comes four transitions later."""
+    offset = model.assembler_offsets()[0]
+    misses, widths = 0, []
+    for edge in (number, number + 4):
+        if edge == number:
+            low, high = bracket
+            steps = DECISION_BISECTIONS - BISECTIONS
+        else:
+            centre = (bracket[0] + bracket[1]) / 2 + 4 * lsb
+            low, high = centre - REACH * lsb, centre + REACH * lsb
+            steps = DECISION_BISECTIONS
+        low, high, readings = bisect(channel, low, high, edge - offset, steps)
+        misses += decision_misses(readings[-DECIDING:], edge - offset)
+        widths.append(high - low)
+        print(f"decision of code {edge - offset}: {low * 1e12:.6f} to {high * 1e12:.6f} ps, read "
+              f"{' '.join(str(found) for found in readings[-DECIDING:])}", file=sys.stderr)
+    return {"decision_misses": misses, "decision_bracket_fs": max(widths) * 1e15}
 
 
 def run_pair(channel, ring, setup):
@@ -254,7 +295,9 @@ def run_sweep(channel, ring, setup, folder):
     step, count = lsb / 8, 8 * setup["bins"]
     end = PHOTON + estimate + REACH * lsb + (count + 8) * step + LATCH_WAIT + SAMPLE_AFTER + 1e-9
     channel.run(end, pause=PHOTON + estimate - (REACH + 0.5) * lsb - FORK_LEAD)
-    edge = find_edge(channel, estimate, lsb, setup["first"])
+    bracket = find_edge(channel, estimate, lsb, setup["first"], bracket=True)
+    edge = (bracket[0] + bracket[1]) / 2
+    found = decisions(channel, bracket, lsb, setup["first"]) if setup.get("decisions") else {}
     start = float(f"{edge - lsb / 2:.9e}")
     step = float(f"{step:.9e}")
 
@@ -269,7 +312,7 @@ def run_sweep(channel, ring, setup, folder):
     (folder / "sweep.txt").write_text(f"start {start:.9e} step {step:.9e}\n")
     invalid = sum(" -1\n" in line for line in lines)
     print(f"invalid = {invalid}")
-    return {"lsb_ps": lsb * 1e12, **post.figures(setup["bench"], folder)}
+    return {"lsb_ps": lsb * 1e12, **post.figures(setup["bench"], folder), **found}
 
 
 def main(argv=None):

@@ -116,3 +116,19 @@ def test_deck_takes_the_drawn_core_when_signoff_gives_it(tmp_path):
     assert text.rindex(".param vdd=1.62") > text.index(".param vdd=1.8")
     netlist.write_text("* core, extracted\n.subckt core STARTED STOPPED R RB\n.ends\n")
     assert "spice/core.sp" not in conversions.deck(header, netlist)
+
+
+def test_decision_misses_counts_codes_outside_the_pair():
+    assert conversions.decision_misses([27, 28, 28, 27], 28) == 0
+    assert conversions.decision_misses([27, 35, 28, 20], 28) == 2
+    assert conversions.decision_misses([28, 29], 29) == 0
+    assert conversions.decision_misses([29, 28], 28) == 1
+
+
+def test_decision_misses_counts_a_missing_code():
+    assert conversions.decision_misses([27, -1], 28) == 1
+
+
+def test_decision_misses_needs_readings():
+    with pytest.raises(MeasurementError):
+        conversions.decision_misses([], 28)
