@@ -269,8 +269,12 @@ below came up while they were checked against the transistors.
        regenerates back still reaches the counter through the slow level shifter, and the code
        reads 8 LSB high.
      - serious
-     - None yet. No channel bench converts at VDDRO below a corner's value.
-     - Listed as carry-low-vddro.
+     - Seen in a model bench probe with the first enable, not in a conversion. With the ring
+       started and stopped by STARTED and STOPPED (case 19), the carry bench at ss_hot and VDDRO
+       1.5 V, its stops bisected onto both T3 decision points, read only the two codes that meet
+       there and a carry error of 0.5 LSB.
+     - ``carry_decisions_low_vddro`` and ``carry_error_low_vddro`` (project rows, ss_hot at
+       VDDRO 1.5 V).
    * - 21
      - The model bench named the kept transition from the frozen phase modulo 8, which names the
        wrong period when the enable takes more than four stage delays (ss_hot, 1.98 V).
