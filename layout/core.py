@@ -545,6 +545,11 @@ class Ring:
             x += COLUMN
         self.width = x + 0.1
 
+    def bottom(self, kind, device):
+        """NMOS hang from the top of their row and PMOS stand on the bottom of theirs, so that
+        every node strap is only as long as its own devices and the line gap."""
+        return self.n_top - device["w"] if kind == "n" else self.p_bottom
+
     def tile_x(self, tile, x):
         """Ring x of a tile's local x."""
         return self.margin[0] + tile * self.pitch + (self.tile_width - x if self.mirrored[tile] else x)
@@ -565,6 +570,8 @@ class Ring:
             plan[kind + "_nets"] = (left, right)
             plan[kind + "_cols"] = (x + 0.145, x + 0.435 + device["l"])
             plan[kind + "_gate"] = x + 0.29 + device["l"] / 2
+        following = RING_COLUMNS[min(index + 1, len(RING_COLUMNS) - 1)]
+        plan["next_n"], plan["next_p"] = (self.stages[stage][short] for short in following)
         plan["stack"] = x + 0.435 + max(device_n["l"], device_p["l"]) + 0.41
         if device_n["g"] != device_p["g"]:
             plan["stack"] += 0.04
@@ -675,7 +682,7 @@ class Ring:
         x = plan["x"]
         for kind in "np":
             device = plan[kind]
-            bottom = self.n_bottom if kind == "n" else self.p_bottom
+            bottom = self.bottom(kind, device)
             canvas.rect("diff", x, bottom, x + 0.58 + device["l"], bottom + device["w"])
             licons, li, mcons, strip = contact_plan(bottom, device["w"])
             for side, (column, net) in enumerate(zip(plan[kind + "_cols"], plan[kind + "_nets"])):
@@ -689,7 +696,7 @@ class Ring:
                     canvas.rect("m1", column - 0.13, min(strip[0], end), column + 0.13, max(strip[1], end))
                 elif net in NODES:
                     if kind == "n":
-                        other = contact_plan(self.p_bottom, plan["p"]["w"])[3]
+                        other = contact_plan(self.bottom("p", plan["p"]), plan["p"]["w"])[3]
                         canvas.rect("m1", column - 0.13, strip[0], column + 0.13, other[1])
                         canvas.via1(column, self.y_line[net])
                 else:
@@ -697,7 +704,8 @@ class Ring:
             # series pairs join their inner node with a jumper at diffusion height
             right_net = plan[kind + "_nets"][1]
             if right_net not in NODES and right_net not in ("VSS", "VDDRO"):
-                y = bottom + min(0.75, device["w"] / 2) if kind == "n" else bottom + 1.5
+                narrow = min(device["w"], plan["next_" + kind]["w"]) / 2
+                y = self.n_top - min(0.75, narrow) if kind == "n" else bottom + min(1.5, narrow)
                 canvas.rect("m1", plan[kind + "_cols"][1], y - 0.13, x + RING_COLUMN + 0.145, y + 0.13)
 
         stack = plan["stack"]
@@ -705,7 +713,7 @@ class Ring:
             net = plan["n"]["g"]
             gate_n, gate_p = plan["n_gate"], plan["p_gate"]
             y = self.y_contact
-            canvas.rect("poly", gate_n - plan["n"]["l"] / 2, self.n_bottom - 0.13, gate_n + plan["n"]["l"] / 2, y)
+            canvas.rect("poly", gate_n - plan["n"]["l"] / 2, self.bottom("n", plan["n"]) - 0.13, gate_n + plan["n"]["l"] / 2, y)
             canvas.rect("poly", gate_p - plan["p"]["l"] / 2, y, gate_p + plan["p"]["l"] / 2, self.p_bottom + plan["p"]["w"] + 0.13)
             canvas.rect("poly", gate_n - 0.15, y - 0.165, gate_n + 0.15, y + 0.165)
             self.contact(canvas, gate_n, stack, y, self.y_line[net])
@@ -713,7 +721,7 @@ class Ring:
         for kind, head in (("n", self.n_head), ("p", self.p_head)):
             device = plan[kind]
             gate = plan[kind + "_gate"]
-            bottom = self.n_bottom if kind == "n" else self.p_bottom
+            bottom = self.bottom(kind, device)
             if kind == "n":
                 canvas.rect("poly", gate - device["l"] / 2, head, gate + device["l"] / 2, bottom + device["w"] + 0.13)
             else:
@@ -838,18 +846,21 @@ def build():
     print(f"ring stages mirrored {code:04b}, comparators in order {slots}, longest node {lengths[0]:.2f} um")
     print(f"node lines from the NMOS side: {' '.join(lines)}")
 
-    others = {name: Block(name, groups[name], rails[name], outside) for name in ("split", "enable", "shifter", "toggle")}
+    others = {name: Block(name, groups[name], rails[name], outside)
+              for name in ("split", "enable", "shifter", "toggle") if groups.get(name)}
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     top = library.new_cell("core")
     canvas = Canvas(top)
 
-    # place the rows: split, enable and the ring over the comparators, shifter and toggle
-    # (x, y, mirrored in y, mirrored in x)
+    # Place the rows: the ring with the enable block beside its columns, mirrored so that their
+    # columns face each other, over the comparators, the shifter and the toggle stage (x, y,
+    # mirrored in y, mirrored in x).
     place = {"ring": (0.0, 0.0, False, False)}
-    x = 0.0
+    x = ring.width
     for name in ("enable", "split"):
-        x -= others[name].width + BLOCK_GAP
-        place[name] = (x, 0.0, False, False)
+        if name in others:
+            x += BLOCK_GAP + others[name].width
+            place[name] = (x, 0.0, False, True)
     for node, (left, flipped) in places.items():
         place[f"compare{node}"] = (left + compares[node].width if flipped else left, -UNDER, True, flipped)
     x = 0.0
@@ -858,12 +869,14 @@ def build():
         x = max(x, dx if flipped else dx + compares[stage].width)
     x += BLOCK_GAP
     for name in ("shifter", "toggle"):
-        place[name] = (x, -UNDER, True, False)
-        x += others[name].width + BLOCK_GAP
+        if name in others:
+            place[name] = (x, -UNDER, True, False)
+            x += others[name].width + BLOCK_GAP
     # the shifter and toggle stage are drawn last, so that resizing them moves nothing before them
-    blocks = {"split": others["split"], "enable": others["enable"], "ring": ring}
+    blocks = {name: others[name] for name in ("split", "enable") if name in others}
+    blocks["ring"] = ring
     blocks.update({f"compare{stage}": compares[stage] for stage in range(4)})
-    blocks.update(shifter=others["shifter"], toggle=others["toggle"])
+    blocks.update({name: others[name] for name in ("shifter", "toggle") if name in others})
 
     def world(name, x, y):
         canvas.dx, canvas.dy, canvas.mirror, canvas.flip = place[name]

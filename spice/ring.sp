@@ -5,16 +5,16 @@
 .subckt ring_stage A AB Q QB EN ENB RST RSTB VDDRO VSS
 
 * gated inverter A to Q
-XN1 Q A NQ VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ sets the 111 ps stage delay at tt with the drawn node load of about 29 fF
-XN2 NQ EN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ twice XN1, off the node, so its width speeds the stack without loading the ring
-XP1 Q A PQ VDDRO sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ twice XN1 for equal rise and fall
-XP2 PQ ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=5.6 l=0.18 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ long L cuts idle leakage, 1.75 times XP1 for the stack's drive, off the node as XN2
+XN1 Q A NQ VSS sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54 $ smallest that keeps the LSB under 135 ps at ss_hot with the compact drawing's node load of about 29 fF; the keepers, comparator, shifter input and wiring are most of it
+XN2 NQ EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5 $ twice XN1, off the node, so its width speeds the stack without loading the ring
+XP1 Q A PQ VDDRO sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5 $ twice XN1 for equal rise and fall
+XP2 PQ ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=5.18 l=0.18 ad=1.5022 as=1.5022 pd=10.94 ps=10.94 $ long L cuts idle leakage, 1.75 times XP1 for the stack's drive, off the node as XN2
 
 * gated inverter AB to QB
-XN3 QB AB NQB VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ as XN1
-XN4 NQB EN VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as XN2
-XP3 QB AB PQB VDDRO sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as XP1
-XP4 PQB ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=5.6 l=0.18 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as XP2
+XN3 QB AB NQB VSS sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54 $ as XN1
+XN4 NQB EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5 $ as XN2
+XP3 QB AB PQB VDDRO sky130_fd_pr__pfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5 $ as XP1
+XP4 PQB ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=5.18 l=0.18 ad=1.5022 as=1.5022 pd=10.94 ps=10.94 $ as XP2
 
 * keeper
 XK1 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak against the drivers while running
