@@ -219,6 +219,26 @@ def clash(first, second):
     return math.hypot(dx, dy) < SPACE[layer] - 1e-6
 
 
+def gathered(rows, rails):
+    """Rows reordered so that devices on the same nets sit together. Each pass moves every
+    device to the mean place of the nets that it touches, in both rows at once."""
+    place = {id(item): index for kind in "np" for index, item in enumerate(rows[kind])}
+    for _ in range(8):
+        spots = {}
+        for kind in "np":
+            for item in rows[kind]:
+                for net in {item["d"], item["g"], item["s"]} - rails:
+                    spots.setdefault(net, []).append(place[id(item)])
+        middle = {net: sum(xs) / len(xs) for net, xs in spots.items()}
+        for kind in "np":
+            def pull(item):
+                nets = {item["d"], item["g"], item["s"]} - rails
+                return sum(middle[net] for net in nets) / len(nets) if nets else place[id(item)]
+            rows[kind] = sorted(rows[kind], key=pull)
+            place.update({id(item): index for index, item in enumerate(rows[kind])})
+    return rows
+
+
 class Block:
     """A row of NMOS under a metal-2 channel and a row of PMOS over it. Gate contacts sit on the
     outer edges, with a track for each net that only reaches gates of one row, and sources on a
@@ -227,7 +247,7 @@ class Block:
     Local y = 0 is the bottom of the VSS rail. Gates on a net in leaving run out through the NMOS
     edge on metal 3 instead of to the channel."""
 
-    def __init__(self, name, items, top_rail, outside, leaving=()):
+    def __init__(self, name, items, top_rail, outside, leaving=(), gather=False):
         self.name = name
         self.top_rail = top_rail
         self.rail = {"n": "VSS", "p": top_rail}
@@ -235,6 +255,8 @@ class Block:
         rows = {"n": [], "p": []}
         for item in items:
             rows[item["type"]].extend(oriented(one) for one in fingers(item))
+        if gather:
+            rows = gathered(rows, {"VSS", top_rail})
         self.rows = rows
         self.has_p = bool(rows["p"])
         devices = rows["n"] + rows["p"]
@@ -846,7 +868,7 @@ def build():
     print(f"ring stages mirrored {code:04b}, comparators in order {slots}, longest node {lengths[0]:.2f} um")
     print(f"node lines from the NMOS side: {' '.join(lines)}")
 
-    others = {name: Block(name, groups[name], rails[name], outside)
+    others = {name: Block(name, groups[name], rails[name], outside, gather=True)
               for name in ("split", "enable", "shifter", "toggle") if groups.get(name)}
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     top = library.new_cell("core")
@@ -867,10 +889,11 @@ def build():
     for stage in range(4):
         dx, _, _, flipped = place[f"compare{stage}"]
         x = max(x, dx if flipped else dx + compares[stage].width)
+    # the toggle stage is mirrored so that its columns face the shifter's
     x += BLOCK_GAP
-    for name in ("shifter", "toggle"):
+    for name, flipped in (("shifter", False), ("toggle", True)):
         if name in others:
-            place[name] = (x, -UNDER, True, False)
+            place[name] = (x + others[name].width if flipped else x, -UNDER, True, flipped)
             x += others[name].width + BLOCK_GAP
     # the shifter and toggle stage are drawn last, so that resizing them moves nothing before them
     blocks = {name: others[name] for name in ("split", "enable") if name in others}
