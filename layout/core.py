@@ -311,27 +311,40 @@ class Block:
 
         # place each device at the first spot clear of what is placed already
         self.placed = {"n": [], "p": []}
+        self.rows_placed = {"n": [], "p": []}
         self.shapes = []
-        x = 0.3
-        for item in rows["n"]:
-            x = self.settle(item, x, "n")
-        n_end = x
-        x = 0.3
-        for item in rows["p"]:
-            x = self.settle(item, x, "p")
+        ends = []
+        for kind in "np":
+            x = 0.3
+            for item in rows[kind]:
+                x = self.settle(item, x, kind)
+            order = sorted(range(len(rows[kind])), key=lambda index: self.placed[kind][index])
+            rows[kind] = [rows[kind][index] for index in order]
+            self.placed[kind] = [self.placed[kind][index] for index in order]
+            ends.append(x)
         self.column_x = {}
-        x = max(n_end, x) + 0.5
+        x = max(ends) + 0.5
         for net in self.columns:
             self.column_x[net] = x
             x += COLUMN
         self.width = x + 0.1
 
     def settle(self, device, x, kind):
-        while any(clash(mine, theirs) for mine in self.plan(device, x, kind)["shapes"] for theirs in self.shapes):
+        """Place a device at the first spot clear of what is placed already, and return the end
+        of the row. A device without a jumper may drop back into a gap that an earlier device
+        left, so that one stub's detour does not push the rest of the row along."""
+        width = self.plan(device, x, kind)["width"]
+        end = x
+        taken = [(left, left + self.plan(item, left, kind)["width"]) for item, left in zip(self.rows_placed[kind], self.placed[kind])]
+        if device["s"] not in self.jumpers and device["d"] not in self.jumpers:
+            x = 0.3
+        while (any(x < right - 1e-9 and left < x + width - 1e-9 for left, right in taken)
+               or any(clash(mine, theirs) for mine in self.plan(device, x, kind)["shapes"] for theirs in self.shapes)):
             x += 0.05
         self.placed[kind].append(x)
+        self.rows_placed[kind].append(device)
         self.shapes.extend(self.plan(device, x, kind)["shapes"])
-        return x + self.plan(device, x, kind)["width"]
+        return max(end, x + width)
 
     def track_y(self, net):
         return self.y_center[self.center[net]]
@@ -514,12 +527,16 @@ class Block:
 
 # Each stage is a row of columns, one NMOS under one PMOS, with the node lines in the gap between
 # the rows and the shared gates contacted in the middle of that gap. The Q half and the QB half
-# of a stage each keep their driver, reset and keeper side by side, with the keepers in the
-# middle, so that each output spans four columns. A column whose devices differ in length keeps
-# its drain on the left, where the NMOS and PMOS contacts line up under one strap.
-RING_COLUMNS = [("XN2", "XP2"), ("XN1", "XP1"), ("XR2", "XR1"), ("XK1", "XK2"),
+# of a stage each keep their driver, keeper and reset side by side, so that each output spans
+# three columns. A column whose devices differ in length keeps its drain on the left, where the
+# NMOS and PMOS contacts line up under one strap.
+RING_COLUMNS = [("XN2", "XP2"), ("XN1", "XP1"), ("XK1", "XK2"), ("XR2", "XR1"),
                 ("XK3", "XK4"), ("XR3", "XR4"), ("XN3", "XP3"), ("XN4", "XP4")]
-RING_DRAIN_LEFT = {"XK1", "XK2", "XR2", "XR1", "XK3", "XK4", "XR3", "XR4", "XN3", "XP3", "XN4", "XP4"}
+RING_DRAIN_LEFT = {"XR2", "XR1", "XR3", "XR4", "XN3", "XP3", "XN4", "XP4"}
+# Each keeper shares its drain diffusion with the reset device beside it, when their widths
+# match, so that the node takes one strap for both. The strap then sits between the NMOS and
+# PMOS contacts, which lie 0.03 um apart where the two rows differ in length.
+RING_SHARED = {2, 4}
 RING_COLUMN = 1.35
 # grounded metal-1 straps in the margins beside the stages
 DUMMY_WIDTH = 0.5
@@ -557,7 +574,17 @@ class Ring:
         self.y_outer.update({net: self.p_head + 0.6 + 0.5 * index for index, net in enumerate(self.outer["p"])})
         self.y_top = self.p_head + 0.6 + 0.5 * (len(self.outer["p"]) - 1) + 0.56
         self.height = self.y_top + 0.24
-        self.tile_width = 0.3 + RING_COLUMN * len(RING_COLUMNS) + 0.3
+        self.column_left = {"n": [], "p": []}
+        x = {"n": 0.3, "p": 0.3}
+        for index, pair in enumerate(RING_COLUMNS):
+            for kind, short in zip("np", pair):
+                self.column_left[kind].append(x[kind])
+            following = RING_COLUMNS[min(index + 1, len(RING_COLUMNS) - 1)]
+            if index in RING_SHARED and all(first[a]["w"] == first[b]["w"] for a, b in zip(pair, following)):
+                x = {kind: x[kind] + 0.29 + first[short]["l"] for kind, short in zip("np", pair)}
+            else:
+                x = dict.fromkeys("np", max(x.values()) + RING_COLUMN)
+        self.tile_width = max(x.values()) + 0.3
         self.pitch = pitch = self.tile_width
         self.columns = list(self.outer["n"]) + list(self.outer["p"]) + ["VSS", "VDDRO"]
         x = margin[0] + pitch * len(order) + margin[1] + 0.3
@@ -585,16 +612,19 @@ class Ring:
         """Nets and x of one column's contacts, strap, stacks and gates."""
         short_n, short_p = RING_COLUMNS[index]
         device_n, device_p = self.stages[stage][short_n], self.stages[stage][short_p]
-        x = 0.3 + RING_COLUMN * index
-        plan = {"x": x, "n": device_n, "p": device_p}
+        plan = {"n": device_n, "p": device_p}
         for kind, device in (("n", device_n), ("p", device_p)):
+            x = self.column_left[kind][index]
             left, right = (device["d"], device["s"]) if short_n in RING_DRAIN_LEFT else (device["s"], device["d"])
+            plan[kind + "_x"] = x
             plan[kind + "_nets"] = (left, right)
             plan[kind + "_cols"] = (x + 0.145, x + 0.435 + device["l"])
             plan[kind + "_gate"] = x + 0.29 + device["l"] / 2
+            plan[kind + "_next"] = self.column_left[kind][min(index + 1, len(RING_COLUMNS) - 1)]
+        plan["straps"] = [(plan["n_cols"][side] + plan["p_cols"][side]) / 2 for side in (0, 1)]
         following = RING_COLUMNS[min(index + 1, len(RING_COLUMNS) - 1)]
         plan["next_n"], plan["next_p"] = (self.stages[stage][short] for short in following)
-        plan["stack"] = x + 0.435 + max(device_n["l"], device_p["l"]) + 0.41
+        plan["stack"] = max(plan[kind + "_cols"][1] for kind in "np") + 0.41
         if device_n["g"] != device_p["g"]:
             plan["stack"] += 0.04
         plan["shared"] = device_n["g"] == device_p["g"]
@@ -634,7 +664,7 @@ class Ring:
                 for side in (0, 1):
                     net = plan["n_nets"][side]
                     if net in NODES and plan["p_nets"][side] == net:
-                        points.setdefault(net, []).append(self.tile_x(tile, plan["n_cols"][side]))
+                        points.setdefault(net, []).append(self.tile_x(tile, plan["straps"][side]))
                 if plan["shared"]:
                     points.setdefault(plan["n"]["g"], []).append(self.tile_x(tile, plan["stack"]))
         for x, net in self.sense:
@@ -701,8 +731,8 @@ class Ring:
             canvas.rect("npc", start, y - 0.2, end, y + 0.2)
 
     def draw_column(self, canvas, plan):
-        x = plan["x"]
         for kind in "np":
+            x = plan[kind + "_x"]
             device = plan[kind]
             bottom = self.bottom(kind, device)
             canvas.rect("diff", x, bottom, x + 0.58 + device["l"], bottom + device["w"])
@@ -719,8 +749,9 @@ class Ring:
                 elif net in NODES:
                     if kind == "n":
                         other = contact_plan(self.bottom("p", plan["p"]), plan["p"]["w"])[3]
-                        canvas.rect("m1", column - 0.13, strip[0], column + 0.13, other[1])
-                        canvas.via1(column, self.y_line[net])
+                        strap = plan["straps"][side]
+                        canvas.rect("m1", strap - 0.13, strip[0], strap + 0.13, other[1])
+                        canvas.via1(strap, self.y_line[net])
                 else:
                     canvas.rect("m1", column - 0.13, strip[0], column + 0.13, strip[1])
             # series pairs join their inner node with a jumper at diffusion height
@@ -728,7 +759,7 @@ class Ring:
             if right_net not in NODES and right_net not in ("VSS", "VDDRO"):
                 narrow = min(device["w"], plan["next_" + kind]["w"]) / 2
                 y = self.n_top - min(0.75, narrow) if kind == "n" else bottom + min(1.5, narrow)
-                canvas.rect("m1", plan[kind + "_cols"][1], y - 0.13, x + RING_COLUMN + 0.145, y + 0.13)
+                canvas.rect("m1", plan[kind + "_cols"][1], y - 0.13, plan[kind + "_next"] + 0.145, y + 0.13)
 
         stack = plan["stack"]
         if plan["shared"]:
@@ -830,11 +861,10 @@ def build():
                 found.append((left + compares[node].width - x if flipped else left + x, net))
         return found
 
-    def compare_places(slots):
-        """Left edge and mirroring of each comparator for one assignment of comparators to slots.
-
-        The row is shifted until every input rises inside the ring."""
-        places, x = {}, middle - total / 2
+    def compare_places(slots, offset):
+        """Left edge and mirroring of each comparator for one assignment of comparators to slots,
+        with the row centred under the ring and moved by an offset."""
+        places, x = {}, middle - total / 2 + offset
         for slot, node in enumerate(slots):
             places[node] = (x, slot < 2)
             x += compares[node].width + BLOCK_GAP
@@ -845,22 +875,25 @@ def build():
         xs = [x for x, _ in sense(places)]
         return max(0.0, 1.0 - min(xs)), max(0.0, max(xs) - (2 * middle - 1.0))
 
-    # mirror the stages and order the comparators so that the longest node is as short as it gets.
-    # The shifter's input pair sits in comparator 3 and the rest of it in the shifter block to the
-    # right of the row, so comparator 3 takes the last slot and SET and RESET stay short.
+    # Mirror the stages, order the comparators and move their row so that the longest node is as
+    # short as it gets. The shifter's input pair sits in comparator 3 and the rest of it in the
+    # shifter block to the right of the row, so comparator 3 takes the last slot and SET and
+    # RESET stay short.
     choices = []
     for slots in itertools.permutations(range(4)):
         if slots[-1] != 3:
             continue
-        places = compare_places(slots)
-        for code in range(16):
-            mirrored = [bool(code >> tile & 1) for tile in range(4)]
+        for offset in range(-6, 7):
+            places = compare_places(slots, offset)
             left, right = margins(places)
             shifted = [(x + left, net) for x, net in sense(places)]
-            points = Ring(stages, RING_ORDER, mirrored, shifted, (left, right)).node_points()
-            choices.append((sorted((max(xs) - min(xs) for xs in points.values()), reverse=True), code, slots))
-    lengths, code, slots = min(choices)
-    places = compare_places(slots)
+            for code in range(16):
+                mirrored = [bool(code >> tile & 1) for tile in range(4)]
+                points = Ring(stages, RING_ORDER, mirrored, shifted, (left, right)).node_points()
+                lengths = sorted((max(xs) - min(xs) for xs in points.values()), reverse=True)
+                choices.append((lengths, left + right, abs(offset), code, slots, offset))
+    lengths, _, _, code, slots, offset = min(choices)
+    places = compare_places(slots, offset)
     left, right = margins(places)
     places = {node: (x + left, flipped) for node, (x, flipped) in places.items()}
     ring = Ring(stages, RING_ORDER, [bool(code >> tile & 1) for tile in range(4)], sense(places), (left, right))

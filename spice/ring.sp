@@ -5,16 +5,16 @@
 .subckt ring_stage A AB Q QB EN ENB RST RSTB VDDRO VSS
 
 * gated inverter A to Q
-XN1 Q A NQ VSS sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42 $ smallest that keeps the LSB under 135 ps at ss_hot with the compact drawing's node load of about 28 fF, most of which is wiring, keepers and the comparator and shifter inputs
-XN2 NQ EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 $ twice XN1, off the node, so its width speeds the stack without loading the ring
-XP1 Q A PQ VDDRO sky130_fd_pr__pfet_01v8 w=2.84 l=0.15 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 $ twice XN1 for equal rise and fall
-XP2 PQ ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=4.97 l=0.18 ad=1.4413 as=1.4413 pd=10.52 ps=10.52 $ long L cuts idle leakage, 1.75 times XP1 for the stack's drive, off the node as XN2
+XN1 Q A NQ VSS sky130_fd_pr__nfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 $ smallest that keeps the LSB under 135 ps at ss_hot with the compact drawing's node load of about 26 fF, most of which is wiring, keepers and the comparator and shifter inputs
+XN2 NQ EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 ad=0.7656 as=0.7656 pd=5.86 ps=5.86 $ twice XN1, off the node, so its width speeds the stack without loading the ring
+XP1 Q A PQ VDDRO sky130_fd_pr__pfet_01v8 w=2.64 l=0.15 ad=0.7656 as=0.7656 pd=5.86 ps=5.86 $ twice XN1 for equal rise and fall
+XP2 PQ ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=4.62 l=0.18 ad=1.3398 as=1.3398 pd=9.82 ps=9.82 $ long L cuts idle leakage, 1.75 times XP1 for the stack's drive, off the node as XN2
 
 * gated inverter AB to QB
-XN3 QB AB NQB VSS sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42 $ as XN1
-XN4 NQB EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 $ as XN2
-XP3 QB AB PQB VDDRO sky130_fd_pr__pfet_01v8 w=2.84 l=0.15 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 $ as XP1
-XP4 PQB ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=4.97 l=0.18 ad=1.4413 as=1.4413 pd=10.52 ps=10.52 $ as XP2
+XN3 QB AB NQB VSS sky130_fd_pr__nfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22 $ as XN1
+XN4 NQB EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 ad=0.7656 as=0.7656 pd=5.86 ps=5.86 $ as XN2
+XP3 QB AB PQB VDDRO sky130_fd_pr__pfet_01v8 w=2.64 l=0.15 ad=0.7656 as=0.7656 pd=5.86 ps=5.86 $ as XP1
+XP4 PQB ENB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=4.62 l=0.18 ad=1.3398 as=1.3398 pd=9.82 ps=9.82 $ as XP2
 
 * keeper
 XK1 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak against the drivers while running
