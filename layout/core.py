@@ -948,9 +948,20 @@ def build():
     below = min(extent(name)[2] for name in lower_row)
     right = max(extent(name)[1] for name in blocks)
 
-    # one bus over the upper row and one under the lower row
-    upper = sorted({net for name in upper_row for net in blocks[name].columns if net in outside})
-    lower = sorted({net for name in lower_row for net in blocks[name].columns if net in outside})
+    # One bus over the upper row and one under the lower row. The shortest links between blocks
+    # take the tracks nearest the blocks, and nets with a single column the outermost.
+    spread = {}
+    for name, block in blocks.items():
+        side = "lower" if place[name][2] else "upper"
+        for net, x in block.column_x.items():
+            if net in outside:
+                spread.setdefault((side, net), []).append(world(name, x, 0)[0])
+
+    def link(key):
+        return len(spread[key]) == 1, max(spread[key]) - min(spread[key]), key[1]
+
+    upper = [net for _, net in sorted((key for key in spread if key[0] == "upper"), key=link)]
+    lower = [net for _, net in sorted((key for key in spread if key[0] == "lower"), key=link)]
     bus = {("upper", net): above + 1.0 + TRACK * index for index, net in enumerate(upper)}
     bus.update({("lower", net): below - 1.0 - TRACK * index for index, net in enumerate(lower)})
 
