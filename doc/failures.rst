@@ -261,21 +261,23 @@ Planted keeper slip stalled the ring
    slip is no catch. The circuit slip is a comparator input pair ten times too wide.
 
 Ring power held by fixed node load
-   With the node devices drawn against the line gap and the enable block beside the ring's
-   columns, each ring node carries 11.2 to 11.7 fF of wiring where it carried 12.2 to 12.9 fF,
-   and EN and ENB 32 to 33 fF where they carried 41 to 42 fF. Most of a node's 29 fF does not
-   scale with the stage, because the wiring, keepers, comparator input and shifter input stay.
-   Stage drivers at 0.75 of their width read 157 ps at ss_hot, and a PMOS of 1.5 times the NMOS
-   read 148 ps, both against the 135 ps goal. The stage is now 0.925 of its former size with the
-   PMOS at twice the NMOS, at 133.5 ps, and the ring rail falls only from 1.0 to 0.92 mW at tt.
-   About 2.5 fF of each node's wiring is the metal-3 rise from its comparator through the NMOS
-   row, and the comparator row is twice as wide as the ring. Not fixed.
+   Most of a ring node's load does not scale with the stage, because the wiring, keepers,
+   comparator input and shifter input stay. With the node wiring at 11.2 to 11.7 fF, stage
+   drivers at 0.75 of their width read 157 ps at ss_hot, and a PMOS of 1.5 times the NMOS read
+   148 ps, both against the 135 ps goal. The keeper PMOS is now at minimum, each keeper shares
+   its drain with the reset device beside it, and the node wiring is 10.0 to 10.5 fF, so the
+   drivers come down to 1.32 um NMOS and 2.64 um PMOS at 134.2 ps. The ring rail falls from
+   1.0 to 0.81 mW at tt in the core's bench, and about 2.4 fF of each node's wiring is still the
+   metal-3 rise from its comparator through the NMOS row.
 
-Comparator row order and mirroring
-   A search over the mirroring of every comparator, with the row centred on its inputs, found
-   no node shorter than 26.8 um against 26.5 um with the outer two mirrored. Each comparator is
-   22 um wide against an 11.4 um stage, so the outer inputs rise beyond the stages in every
-   order. The outer two stay mirrored.
+Comparator row wider than the ring
+   Each comparator was 22 um wide against an 11.4 um stage, so the outer inputs rose beyond the
+   stages and every node line was padded to 26.5 um. A search over the mirroring of every
+   comparator found no shorter node. The width came from the PMOS row, where a PMOS whose drain
+   runs down to a low channel track met the NMOS straps running up and pushed the rest of the
+   row along by up to 4 um. A device without a jumper now drops back into the first gap that is
+   clear, and the comparators are 18.4 um wide. With the narrower stages that the shared keeper
+   drains give, the longest node is 22.3 um.
 
 Shifter output and toggle stage in one block
    The shifter's output stage and toggle stage 0 drawn as one block put 23 fF on B1, where it

@@ -285,7 +285,16 @@ class Block:
                 shared = any(item["g"] == one["g"] for one in rows[other])
                 (center if item["g"] in center or shared else outer[kind]).append(item["g"])
         center = list(dict.fromkeys(center))
-        center.sort(key=lambda net: NODES_ORDER.index(net) if net in NODES_ORDER else -1)
+        # In a gathered block the tracks of nets that mostly reach NMOS contacts lie nearest the
+        # NMOS row, and those of nets that mostly reach PMOS nearest the PMOS row, so that few
+        # straps cross the channel.
+        reaches = {}
+        for kind in "np":
+            for item in rows[kind]:
+                for net in (item["s"], item["d"], item["g"]):
+                    reaches.setdefault(net, []).append(kind == "p")
+        center.sort(key=lambda net: (NODES_ORDER.index(net) if net in NODES_ORDER else -1,
+                                     sum(reaches[net]) / len(reaches[net]) if gather else 0))
         self.center = {net: index for index, net in enumerate(center)}
         self.outer = {kind: {net: index for index, net in enumerate(dict.fromkeys(outer[kind]))} for kind in "np"}
         nets = set(center) | set(self.outer["n"]) | set(self.outer["p"]) | {"VSS"} | ({top_rail} if self.has_p else set())
