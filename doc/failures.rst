@@ -266,9 +266,11 @@ Ring power held by fixed node load
    drivers at 0.75 of their width read 157 ps at ss_hot, and a PMOS of 1.5 times the NMOS read
    148 ps, both against the 135 ps goal. The keeper PMOS is now at minimum, each keeper shares
    its drain with the reset device beside it, and the node wiring is 10.0 to 10.5 fF, so the
-   drivers come down to 1.32 um NMOS and 2.64 um PMOS at 134.2 ps. The ring rail falls from
-   1.0 to 0.81 mW at tt in the core's bench, and about 2.4 fF of each node's wiring is still the
-   metal-3 rise from its comparator through the NMOS row.
+   drivers come down to 1.32 um NMOS and 2.64 um PMOS at 134.2 ps (ss_hot and ss_cold). The
+   channel's VDDRO power at tt falls from 0.995 to 0.80 mW, against 0.70 mW planned. About
+   2.4 fF of each node's wiring is still the metal-3 rise from its comparator through the NMOS
+   row, and the shifter's 2.2 um input pair and its dummies put about 4 fF of gate on every
+   node. Not fixed.
 
 Comparator row wider than the ring
    Each comparator was 22 um wide against an 11.4 um stage, so the outer inputs rose beyond the
