@@ -268,6 +268,32 @@ Planted keeper slip stalled the ring
    A ring keeper drawn ten times too wide stops the ring, so the lsb row gives no figure and the
    slip is no catch. The circuit slip is a comparator input pair ten times too wide.
 
+Ring power held by fixed node load
+   Most of a ring node's load does not scale with the stage, because the wiring, keepers,
+   comparator input and shifter input stay. With the node wiring at 11.2 to 11.7 fF, stage
+   drivers at 0.75 of their width read 157 ps at ss_hot, and a PMOS of 1.5 times the NMOS read
+   148 ps, both against the 135 ps goal. The keeper PMOS is now at minimum, each keeper shares
+   its drain with the reset device beside it, and the node wiring is 10.0 to 10.5 fF, so the
+   drivers come down to 1.32 um NMOS and 2.64 um PMOS at 134.2 ps (ss_hot and ss_cold). The
+   channel's VDDRO power at tt falls from 0.995 to 0.80 mW, against 0.70 mW planned. About
+   2.4 fF of each node's wiring is still the metal-3 rise from its comparator through the NMOS
+   row, and the shifter's 2.2 um input pair and its dummies put about 4 fF of gate on every
+   node. Not fixed.
+
+Comparator row wider than the ring
+   Each comparator was 22 um wide against an 11.4 um stage, so the outer inputs rose beyond the
+   stages and every node line was padded to 26.5 um. A search over the mirroring of every
+   comparator found no shorter node. The width came from the PMOS row, where a PMOS whose drain
+   runs down to a low channel track met the NMOS straps running up and pushed the rest of the
+   row along by up to 4 um. A device without a jumper now drops back into the first gap that is
+   clear, and the comparators are 18.4 um wide. With the narrower stages that the shared keeper
+   drains give, the longest node is 22.3 um.
+
+Shifter output and toggle stage in one block
+   The shifter's output stage and toggle stage 0 drawn as one block put 23 fF on B1, where it
+   carried 14 fF, and 16 fF on N1, because the shared channel grew by the CK0 and B1 tracks and
+   every column to the lower bus grew with it. They stay two blocks.
+
 Integration
 -----------
 
