@@ -168,6 +168,29 @@ Counter miscount not reproduced at the real rate
    inverter gave no miscount in 20 samples at ff_cold or ss_hot. Its shortest CK0 phase was
    160.8 ps at ss_hot against 194.4 ps with the wider buffer now in the shifter.
 
+Input-gated pull-up in the shifter
+   The shifter drew 0.56 mW and toggle stage 0 0.32 mW at tt in the extracted core, measured
+   with each on a VDD source of its own. On the schematic with the drawn wiring as lumped
+   capacitors, about a quarter of the shifter's power was the fight between each input NMOS and
+   its cross-coupled PMOS, and the rest charged SET, RESET, B1 and CK0. A PMOS in series with each
+   cross-coupled PMOS, gated by the same input, removes the fight. In a mid-rail stall it let SET
+   and RESET both fall to 0 V at ff_cold, tt and ss_hot, so CK0 pulsed by the whole rail. At
+   mid-rail the series device is only partly on, and a skew between the inputs acts on the held
+   side twice, strengthening its pull-down and weakening its pull-up. With 1.5 um inputs and
+   2.4 um series pairs CK0 also stopped following an 870 ps ring at ss, 0 C and VDD 1.62 V, and
+   layout/core.py routes a PMOS gate on a ring node to its block's channel, which the node never
+   reaches. Not fixed.
+
+Narrower shifter pair
+   Input pairs of 1.2 to 1.6 um with the cross-coupled PMOS 1.18 times as wide, and the dummies
+   to match, saved 35 to 80 uW at tt, and the 1.2/1.42 um pair held a stall with the inputs up to
+   8% of VDDRO apart at ff_cold, against 6% for the 2.2/2.6 um pair. On the schematic with lumped
+   wiring they followed an 834 ps ring at ss, 0 C and VDD 1.62 V. With the extracted core SET rose
+   so late there that CK0 reached only 1.1 to 1.35 V, against 1.5 V with the 2.2 um pair, and the
+   channel converted 168 to 176 LSB off (convert bench at ss_hot and 0 C). An inverter into B1
+   skewed to restore the swing left CK0's low phase too short for toggle stage 0. The 2.2/2.6 um
+   pair is kept.
+
 Drawn core
 ----------
 

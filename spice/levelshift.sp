@@ -10,6 +10,11 @@ XM2 SET INB VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.
 XM3 RESET SET VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.18 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ raises RESET within half a ring period at VDD 1.62 V; the ratio to XM1 (1.2, as the first cut's 1.2/1) holds the state through a mid-rail stall
 XM4 SET RESET VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.18 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ as XM3
 
+* XM3 and XM4 fight the input NMOS at every edge, which costs about a quarter of the shifter's
+* power at tt. A series PMOS gated by the input removes the fight but loses the state in a
+* mid-rail stall, and a narrower pair leaves CK0 short of the rail at ss, 0 C and VDD 1.62 V, so
+* both were dropped (doc/failures.rst).
+
 * The stage holds its state while IN and INB stall together near mid-rail, so SET only sags
 * (to about 1 V at the worst corner) and the buffer never sees a glitch. No extra latch is
 * needed for the gated ring's regeneration.
