@@ -56,13 +56,13 @@ Results
 -------
 
 The channel has no resistor or capacitor of the kit, and the core's extracted capacitance does
-not follow the corner, so the passive crossings read as ff_cold and ss_hot. With toggle stage 0
-in its own faster cell, every crossing converts within 0.49 LSB (sf with VDD 1.98 V and VDDRO
-1.5 V, the slowest ring at 185 ps an LSB) and within 0.06 LSB elsewhere, and the counter bench
-miscounts nowhere. At sf with VDD 1.98 V the two mismatch samples of the lsb bench gave no
-figure, because the ring on a 1.5 V VDDRO there did not reach its 22nd rise inside the bench's
-40 ns. The first runs, before the faster toggle stage, converted 56 LSB off at sf with VDD
-1.62 V, as at ss and 0 C (see ``doc/failures.rst``). The crossed supply and temperature rows of
-the channel's configuration are judged in CI.
+not follow the corner, so the passive crossings read as ff_cold and ss_hot. With the ring started
+and stopped by STARTED and STOPPED and the compact core, every crossing converts within 0.042 LSB
+(sf with VDD 1.62 V and VDDRO 1.98 V), the ring's LSB at VDDRO 1.8 V is at most 134.6 ps
+(ss_rc_low), and the counter bench miscounts nowhere. One crossing failed in an earlier run:
+before toggle stage 0 had its own faster cell, sf with VDD 1.62 V converted 56 LSB off, as ss at
+0 C did. With the first ring enable, sf with VDD 1.98 V and VDDRO 1.5 V converted within 0.49 LSB
+and its lsb bench gave no figure inside 40 ns (see ``doc/failures.rst``). The crossed supply and
+temperature rows of the channel's configuration are judged in CI.
 
 .. include:: corners_table.rst

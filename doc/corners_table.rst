@@ -10,19 +10,19 @@
      - Result
    * - sf_high_vdd
      - lsb
-     - 120.1 ps
+     - 124.9 ps
      - met
    * - sf_high_vdd
      - convert
-     - 0.4861 LSB
+     - 0.02805 LSB
      - met
    * - sf_low_vdd
      - lsb
-     - 120.2 ps
+     - 125 ps
      - met
    * - sf_low_vdd
      - convert
-     - 0.02718 LSB
+     - 0.04133 LSB
      - met
    * - sf_low_vdd
      - counter_miscounts
@@ -34,19 +34,19 @@
      - met
    * - fs_high_vdd
      - lsb
-     - 109.6 ps
+     - 112 ps
      - met
    * - fs_high_vdd
      - convert
-     - 0.03487 LSB
+     - 0.03067 LSB
      - met
    * - fs_low_vdd
      - lsb
-     - 109.8 ps
+     - 112.3 ps
      - met
    * - fs_low_vdd
      - convert
-     - 0.02591 LSB
+     - 0.0008676 LSB
      - met
    * - fs_low_vdd
      - counter_miscounts
@@ -58,11 +58,11 @@
      - met
    * - ff_rc_high
      - lsb
-     - 98.69 ps
+     - 102.5 ps
      - met
    * - ff_rc_high
      - convert
-     - 0.01056 LSB
+     - 0.01768 LSB
      - met
    * - ff_rc_high
      - counter_miscounts
@@ -74,11 +74,11 @@
      - met
    * - ss_rc_low
      - lsb
-     - 131.6 ps
+     - 134.6 ps
      - met
    * - ss_rc_low
      - convert
-     - 0.05699 LSB
+     - 0.004323 LSB
      - met
    * - ss_rc_low
      - counter_miscounts

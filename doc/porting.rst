@@ -96,14 +96,14 @@ gm/ID and inverter-delay tables (``make tables``) and then from the drawn core's
      - sizes (W/L in um)
      - reason
    * - ring stage, input devices
-     - NMOS 1.6/0.15, PMOS 3.2/0.15
-     - narrow inputs on nodes that carry about 12 fF of drawn wiring each
+     - NMOS 1.32/0.15, PMOS 2.64/0.15
+     - narrow inputs on nodes that carry about 10 fF of drawn wiring each
    * - ring stage, enable devices
-     - NMOS 3.2/0.15, PMOS 5.6/0.18
+     - NMOS 2.64/0.15, PMOS 4.62/0.18
      - twice the inputs, off the nodes, so the stack is fast without loading the ring; L 0.18
        on the PMOS for idle leakage
    * - keepers
-     - NMOS 0.42/0.15, PMOS 0.84/0.18
+     - NMOS 0.42/0.15, PMOS 0.42/0.18
      - weak against the drivers while running, strong enough to regenerate when the ring stops
    * - comparator input pair
      - minimum width
@@ -125,7 +125,7 @@ Area and power
 The original pixel is 9.2 um by 9.2 um for the electronics of one channel (18.4 um by 9.2 um with
 the SPAD pair), and its ring supply draws 16.5 nW per TDC at the sensor's low duty cycle. The
 drawn levelstamp core alone (ring, four comparators, level shifter, toggle stage 0, dummies) is
-179.2 um by 50.8 um (``make layout``). During a 100 ns conversion levelstamp draws 1.98 mW from
+126.7 um by 48.5 um (``make layout``). During a 100 ns conversion levelstamp draws 1.98 mW from
 VDD and VDDRO at tt (transistors with the core extracted, CI run on commit 06ee2f7), which misses
 the specification's 1.3 mW and is listed as open. The original reports no power during a
 conversion, so the two figures are not comparable.

@@ -10,7 +10,7 @@
 // counted. CAL may change only while R is high, because it is read directly at capture.
 module assembler #(
     parameter int OFFSET = 0,
-    parameter int CAL_OFFSET = 0,
+    parameter int CAL_OFFSET = -1,
     parameter int STOP_PERIOD_PS = 50_000,
     parameter int WRAP_BITS = 5,
     localparam int CODE_BITS = 11,

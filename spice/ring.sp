@@ -56,7 +56,7 @@ XE11 ENN SAB ENNMID VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 XE12 ENNMID SB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two into the 21 um EN driver
 XE13 ENN SAB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once started, L 0.18
 XE14 ENN SB VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ raises ENN at the stop, sized so the stop comes as late after STOPPED as the start after STARTED
-XE15 EN ENN VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ sixteen 3.2 um footer gates
+XE15 EN ENN VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ sixteen 2.64 um footer gates
 XE16 EN ENN VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ three times XE15, off when idle so L 0.18
 
 * ENB is not started or stopped
@@ -64,7 +64,7 @@ XE17 ENBN SA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XE18 ENBN SBB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lowers ENBN at the stop
 XE19 ENBNMID SA VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack of two, raises ENBN at the start, off when idle so L 0.18
 XE20 ENBN SBB ENBNMID VDDRO sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack of two, off once stopped
-XE21 ENB ENBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ sixteen 5.6 um header gates, heavier than EN's load
+XE21 ENB ENBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ sixteen 4.62 um header gates, heavier than EN's load
 XE22 ENB ENBN VDDRO VDDRO sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2.5 times XE21, on when idle
 
 * reset input

@@ -84,7 +84,7 @@ changes, shortest interval, code and time latencies) are in the datasheet, `doc/
 with `signoff extract signoff/core.toml core` into `build/extracted/core.spice`, and redraws
 `doc/core_layout.png` (the picture above). Every device takes its width and length from the
 `spice/` netlists when the script runs, and devices wider than 3.5 um are drawn as equal parallel
-fingers. The core is 179.2 um by 50.8 um (9099 um2).
+fingers. The core is 126.7 um by 48.5 um (6150 um2).
 
 The four ring stages are placed in folded order (0, 1, 3, 2), each stage a row of NMOS under a
 row of PMOS in columns. In every stage the Q half and the QB half keep their driver, reset and
@@ -103,14 +103,16 @@ The comparator row is wider than the ring, so the ring has empty margins at both
 four of the node lines end. These margins are filled with grounded metal-1 straps under the node
 lines, so that a line over a margin crosses as many straps as a line over the stages.
 
-The extracted wiring is about 12 fF on each ring node, where the first sizing assumed 2 fF. The
-ring is sized for that load with narrow input devices (1.6 um NMOS, 3.2 um PMOS) over enable
-devices twice as wide, because the enable devices are off the nodes and their width speeds the
-stack without loading the ring. The comparators' input pair is at minimum width, because the
+The extracted wiring is about 10 fF on each ring node, where the first sizing assumed 2 fF. Each
+keeper shares its drain with the reset device beside it, and the enable block sits beside the
+ring's columns, mirrored so that EN, ENB, RST and RSTB face their ring columns. The ring is sized
+for that load with narrow input devices (1.32 um NMOS, 2.64 um PMOS) over enable devices twice
+as wide, because the enable devices are off the nodes and their width speeds the stack without
+loading the ring. The comparators' input pair is at minimum width, because the
 keepers bring the ring nodes to the rails before LATCH rises. The level shifter is sized for its
-own drawn wiring (about 10 fF on SET, 7 fF on RESET and 23 fF on CK0). Toggle stage 0 is its own
+own drawn wiring (about 10 fF on SET, 7 fF on RESET and 20 fF on CK0). Toggle stage 0 is its own
 cell (`spice/toggle_fast.sp`) with its main devices twice those of the later counter stages,
-because its drawn nodes carry 14 to 19 fF of wiring each.
+because its drawn nodes carry 11 to 17 fF of wiring each.
 
 | figure | value | run |
 |---|---|---|
@@ -120,7 +122,7 @@ because its drawn nodes carry 14 to 19 fF of wiring each.
 | | 131.3 ps (meets the goal) | ss_hot, same run |
 | | 130.2 ps | ss_cold, same run |
 | | 98.8 ps | ff_cold, same run |
-| load of each ring node, wiring, gate and junction | 30.7 to 31.4 fF, spread 2.1% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice`, also `tests/test_node_balance.py` |
+| load of each ring node, wiring, gate and junction | 25.3 to 25.8 fF, spread 1.95% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice`, also `tests/test_node_balance.py` |
 
 ## Assembler flow
 
