@@ -140,7 +140,7 @@ overflow.
      - 0
      - raw code of a zero interval, normal mode, from the model bench over the corners
    * - CAL_OFFSET
-     - 0
+     - -1
      - the same in calibration mode, from the calmode bench over the corners
    * - STOP_PERIOD_PS
      - 50,000

@@ -261,7 +261,7 @@ below came up while they were checked against the transistors.
        conversion and crosses into VDDRO on the fall of an identical NMOS-driven node, and EN and
        ENB are formed on VDDRO, so the start and the stop are edges of one kind. The offset is
        now -0.2 to +0.5 LSB over corners and VDDRO, and the assembler subtracts OFFSET = 0 and
-       CAL_OFFSET = 0.
+       CAL_OFFSET = -1.
      - ``calibrated`` row (model, every corner), ``calmode`` row (every corner), planted
        ``enable_length`` fault.
    * - 20
@@ -301,3 +301,14 @@ below came up while they were checked against the transistors.
        long, which leaves them at 0.3 nA in that state.
      - Every channel bench resets before it converts (``convert``, ``calmode`` at every corner),
        and ``idle_current_low_vdd`` (project row, ff_cold at 85 C and VDD 1.62 V).
+   * - 24
+     - At ss_cold (VDDRO 1.5 V, 0 C) a stop within about 5 ps of the T3 rise's decision point
+       freezes the ring with T3 and TB3 both near 0.75 V, where the minimum keepers barely
+       conduct. The pair stays there for about 20 ns, T3 then resolves upwards, and the counter
+       ripples from 3 to 4 while the assembler captures, so the code reads 0 where 31 or 32 is
+       right.
+     - serious
+     - None yet. Stronger keepers shorten the stall but slow the ring, whose LSB at ss_hot is
+       134.6 ps against the 135 ps goal, and a later capture narrows the window without closing
+       it.
+     - ``carry_decisions`` row (project row, every corner), missed at ss_cold and listed.

@@ -83,7 +83,8 @@ Calibration read short
 Calibration offset rounded the wrong way
    The calibration offset was first set to 1 from the raw tt reading of +0.53 LSB, which put
    ff_cold at 1.25 LSB. The code truncates, so half an LSB is expected with no offset at all.
-   CAL_OFFSET is 0.
+   CAL_OFFSET was 0 until the compact core's calibration code read 1.07 LSB short at ss_cold
+   with it, and it is now -1 (see the calibration notes under Drawn core).
 
 Calibration bench had no LSB at ss_cold
    The calmode bench timed the ring up to the 102nd rise of T0, which never comes at ss_cold in
@@ -316,6 +317,13 @@ Shifter output and toggle stage in one block
    The shifter's output stage and toggle stage 0 drawn as one block put 23 fF on B1, where it
    carried 14 fF, and 16 fF on N1, because the shared channel grew by the CK0 and B1 tracks and
    every column to the lower bus grew with it. They stay two blocks.
+
+Ring stalled at the carry at ss_cold
+   The carry bench's stops, bisected onto the decision point of the T3 rise, read codes 16 and 0
+   at ss_cold where 31 and 32 meet. A stop inside a window of about 5 ps freezes the ring with T3
+   and TB3 both near 0.75 V on a 1.5 V VDDRO at 0 C, where the minimum keepers barely conduct, and
+   the pair stays within 0.2 V for about 20 ns. T3 then resolves upwards and the counter ripples
+   from 3 to 4 while the assembler captures Q. Not fixed.
 
 Integration
 -----------
