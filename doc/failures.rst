@@ -318,6 +318,13 @@ Shifter output and toggle stage in one block
    carried 14 fF, and 16 fF on N1, because the shared channel grew by the CK0 and B1 tracks and
    every column to the lower bus grew with it. They stay two blocks.
 
+Assembler setup at the slow corner after CAL_OFFSET -1
+   With CAL_OFFSET at -1 the flow read a setup slack of -0.075 ns at the slow corner, on the path
+   from PH0 through the phase decode and a carry that rippled up the 16-bit calibration code.
+   Each offset subtraction is now split at the fine code: the count less the offset's whole
+   periods is formed with and without a borrow beside the decode, which only selects one. The
+   same flow then read 0.456 ns (make flow).
+
 Ring stalled at the carry at ss_cold
    The carry bench's stops, bisected onto the decision point of the T3 rise, read codes 16 and 0
    at ss_cold where 31 and 32 meet. A stop inside a window of about 5 ps freezes the ring with T3

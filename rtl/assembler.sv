@@ -1,9 +1,9 @@
 // levelstamp code assembler
 `timescale 1ps / 1ps
 
-// Offsets are the raw codes of a zero interval at tt, where the model bench reads -0.7 to -0.9 LSB
-// in normal mode and -0.3 to -0.4 LSB in calibration mode over VDDRO 1.5 to 1.98 V, because the
-// ring starts later after S rises than it stops after S falls.
+// Offsets are the raw codes of a zero interval. Over the corners and VDDRO 1.5 to 1.98 V the model
+// bench reads -0.3 to +0.4 LSB in normal mode, and the calmode bench reads the calibration code
+// 0.2 to 1.1 LSB short with no offset, so OFFSET is 0 and CAL_OFFSET is -1.
 //
 // R must stay high for at least three clock periods. Its synchroniser then clears the wrap count
 // and the Q7 edge detector after the counter's reset has brought Q7 low, so that fall is never
@@ -52,7 +52,13 @@ module assembler #(
     logic [3:0]            thermometer;
     logic [2:0]            fine;
     logic [CODE_BITS-1:0]  raw;
+    logic [3:0]                  fine_less;
+    logic [3:0]                  fine_less_cal;
+    logic signed [CODE_BITS-2:0] count_less;
+    logic signed [CODE_BITS-2:0] count_less_borrow;
     logic signed [CODE_BITS+1:0] offset_removed;
+    logic signed [CAL_BITS-2:0]  count_less_cal;
+    logic signed [CAL_BITS-2:0]  count_less_cal_borrow;
     logic signed [CAL_BITS+1:0]  calibration_removed;
     logic [CAL_BITS-1:0]   code_cal;
     logic                  capture;
@@ -121,10 +127,18 @@ module assembler #(
         endcase
     end
 
-    // Remove the offsets
+    // Remove the offsets. Each subtraction is split at the fine code: the count less the offset's
+    // whole periods is formed with and without a borrow beside the phase decode, which then only
+    // selects one, because a carry rippling up from the decoded phase missed the slow corner.
     assign raw = {q, fine};
-    assign offset_removed = (CODE_BITS+2)'(raw) - (CODE_BITS+2)'(OFFSET);
-    assign calibration_removed = (CAL_BITS+2)'({wraps_total[WRAP_BITS-1:0], raw}) - (CAL_BITS+2)'(CAL_OFFSET);
+    assign count_less = (CODE_BITS-1)'(q) - (CODE_BITS-1)'(OFFSET >>> 3);
+    assign count_less_borrow = count_less - 1'b1;
+    assign fine_less = {1'b0, fine} - 4'(OFFSET & 7);
+    assign offset_removed = {fine_less[3] ? count_less_borrow : count_less, fine_less[2:0]};
+    assign count_less_cal = (CAL_BITS-1)'({wraps_total[WRAP_BITS-1:0], q}) - (CAL_BITS-1)'(CAL_OFFSET >>> 3);
+    assign count_less_cal_borrow = count_less_cal - 1'b1;
+    assign fine_less_cal = {1'b0, fine} - 4'(CAL_OFFSET & 7);
+    assign calibration_removed = {fine_less_cal[3] ? count_less_cal_borrow : count_less_cal, fine_less_cal[2:0]};
 
     // Capture the code once LATCH is through the synchroniser
     assign capture = latch_sync[1] && !latch_seen;

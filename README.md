@@ -31,40 +31,35 @@ with its margin, written by `make datasheet` from the same run.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| conversion error, tt (convert_tt) | 1 LSB | 0.032 LSB | tt | met |
-| conversion error, every corner (convert) | 1 LSB | 0.057 LSB | ss_hot (tt 0.032, ss_cold 0.015, ff_cold 0.011) | met |
-| LSB at VDDRO 1.8 V (lsb) | 150 ps | 131.6 ps | ss_hot (tt 113.6, ss_cold 130.2, ff_cold 98.7) | met |
-| 140-period interval (interval) | 1 LSB | 0.10 LSB | ss_hot | met |
-| DNL over the stop sweep (dnl) | 0.6 LSB | 0.125 LSB | ss_hot, ss_cold, ff_cold (the step; tt 0) | met |
+| conversion error, tt (convert_tt) | 1 LSB | 0.058 LSB | tt | met |
+| conversion error, every corner (convert) | 1 LSB | 0.058 LSB | tt (ss_hot 0.004, ss_cold 0.024, ff_cold 0.018) | met |
+| LSB at VDDRO 1.8 V (lsb) | 150 ps | 134.6 ps | ss_hot (tt 116.9, ss_cold 134.3, ff_cold 102.5) | met |
+| 140-period interval (interval) | 1 LSB | 0.056 LSB | ff_cold | met |
+| DNL over the stop sweep (dnl) | 0.6 LSB | 0.125 LSB | ss_hot, ff_cold (the step; tt and ss_cold 0) | met |
 | codes out of order over the sweep (sweep_bubbles, project row) | 0 | 0 | every corner | met |
-| carry error (carry_error) | 1 LSB | 0.5 LSB | tt, ss_hot | met |
+| carry error (carry_error) | 1 LSB | 0.5 LSB | tt, ss_hot, ss_cold | met |
 | carry bubbles (carry_bubbles) | 0 | 0 | every corner | met |
-| calibrated 60 ns error over VDDRO 1.5 to 1.98 V (calibrated) | 1.5 LSB | 2.18 LSB | ff_cold at 1.98 V (tt 0.82, ss_hot 0.73, ss_cold 0.85) | missed, open, model |
-| active power (power) | 1.3 mW | 1.98 mW (VDDRO 0.995, VDD 0.984) | tt | missed, open |
-| idle current (idle_current) | 2 uA | 0.50 uA | ff, 85 C, 1.98 V | met |
+| codes at the bisected T3 decision points of the carry (carry_decisions, project row) | 0 | 2 (codes 16 and 0 where 31 and 32 meet) | ss_cold (0 at tt, ss_hot, ff_cold) | missed, open |
+| the same at VDDRO 1.5 V (carry_decisions_low_vddro, carry_error_low_vddro, project rows) | 0, 1 LSB | 0, 0.44 LSB | ss_hot at VDDRO 1.5 V | met |
+| calibrated 60 ns error over VDDRO 1.5 to 1.98 V (calibrated) | 1.5 LSB | 1.08 LSB | ss_cold (tt 0.90, ss_hot 0.84, ff_cold 0.94) | met, model |
+| active power (power) | 1.3 mW | 1.73 mW (VDDRO 0.81, VDD 0.93) | tt | missed, open |
+| idle current (idle_current) | 2 uA | 0.49 uA | ff, 85 C, 1.98 V | met |
+| idle current with VDD 1.62 V (idle_current_low_vdd, project row) | 2 uA | 0.40 uA | ff, 85 C, VDD 1.62 V, VDDRO 1.98 V | met |
 | held bits changed in 10 us (idle_hold) | 0 | 0 | ff, 85 C, 1.98 V | met |
-| model LSB against the transistors at 1.8 V (model_lsb) | 5 % | 0.17 % | ss_hot | met, model |
+| model LSB against the transistors at 1.8 V (model_lsb) | 5 % | 0.19 % | ss_hot | met, model |
 | assembler bench (logic_bench) | 0 | 0 failures | Icarus, 2,075 conversions | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | met |
 | flow violations (flow_violations) | 0 | 0 | routed assembler, sky130hd | met |
-| setup slack, slow and fast, 5% derate (flow_setup) | 0 ns | 0.372 ns | slow corner | met |
-| hold slack, slow and fast, 5% derate (flow_hold) | 0 ns | 0.155 ns | fast corner | met |
-| DNL under mismatch, stretch (dnl_mismatch) | 0.9 LSB | 0.21 LSB | tt, 20 samples | met |
-| accumulated jitter at 100 ns, stretch, an estimate from .noise (jitter) | 10 ps | 2.4 ps | ss_cold (tt 1.6) | met, model |
+| setup slack, slow and fast, 5% derate (flow_setup) | 0 ns | 0.456 ns | slow corner | met |
+| hold slack, slow and fast, 5% derate (flow_hold) | 0 ns | 0.143 ns | fast corner | met |
+| DNL under mismatch, stretch (dnl_mismatch) | 0.9 LSB | 0.25 LSB | tt, 20 samples | met |
+| accumulated jitter at 100 ns, stretch, an estimate from .noise (jitter) | 10 ps | 2.7 ps | ss_cold (tt 1.8) | met, model |
 | counter miscounts at a 440 ps input period (counter_miscounts, project row) | 0 | 0, shortest CK0 phase 190.4 ps | ff_cold and ss_hot, 20 samples each | met, schematic shifter |
-| photon near a STOP edge, probability of an error over 1 LSB (photon_error, project row) | 1e-4 | 4.2e-6 | ss_hot (tt 3.0e-7) | met |
-| calibration conversion (calmode, project row) | 1 LSB | 2.64 LSB | ff_cold (ss_hot 1.12, tt 0.92, ss_cold 0.62) | missed, open |
-| conversion at ss, 0 C, VDD 1.62 V, VDDRO 1.98 V (convert_ss_cold_low_vdd, project row) | 1 LSB | 0.037 LSB | ss_hot at 0 C | met |
-| conversion at ff, 85 C, VDD 1.62 V (convert_ff_hot, project row) | 1 LSB | 0.037 LSB | ff_cold at 85 C | met |
-| core alone: LSB at VDDRO 1.8 V (core lsb, goal 135 ps) | 150 ps | 131.3 ps | ss_hot (tt 113.6, ss_cold 130.2, ff_cold 98.8) | met, goal met |
-
-The channel's run ended FAIL in that CI run for one reason: the planted enable slip could not be
-judged, because the calibrated row fails at ff_cold without it. That fault is now listed in
-`signoff/pending` (with the figure it moved on a patched copy). A second CI run on commit
-ea3bf42, where only documents, records, netlist comments and that list had changed, gave the
-same figures and ended SIGNOFF OPEN for both configurations, in 20 minutes of wall time and 132
-CPU-minutes. In both runs the logic fault was caught, the core's layout fault was caught by LVS,
-and the core's comparator slip was not caught (listed).
+| photon near a STOP edge, probability of an error over 1 LSB (photon_error, project row) | 1e-4 | 2.8e-5 | ss_hot (tt 2.5e-6) | met |
+| calibration conversion (calmode, project row) | 1 LSB | 0.78 LSB | tt (ss_hot 0.48, ff_cold 0.54, ss_cold 0.07) | met |
+| conversion at ss, 0 C, VDD 1.62 V, VDDRO 1.98 V (convert_ss_cold_low_vdd, project row) | 1 LSB | 0.0008 LSB | ss_hot at 0 C | met |
+| conversion at ff, 85 C, VDD 1.62 V (convert_ff_hot, project row) | 1 LSB | 0.033 LSB | ff_cold at 85 C | met |
+| core alone: LSB at VDDRO 1.8 V (core lsb, goal 135 ps) | 150 ps | 134.2 ps | ss_cold (ss_hot 134.2, tt 116.8, ff_cold 102.6) | met, goal met |
 
 The convert, interval, sweep and carry benches place every stop from a bin edge that they bisect
 in the same run, so a correct channel reads its expected code exactly. The sweep's DNL is resolved
