@@ -159,11 +159,11 @@ overflow.
    * - CAL
      - changes only while R is high
    * - shortest interval, SPKN falling to STOP rising
-     - 537 ps at tt, 771 ps at ss_hot (photon bench)
+     - 643 ps at tt, 926 ps at ss_hot (photon bench)
    * - Q7
      - holds each level for more than three periods of the assembler's clock (128 ring periods are 36 ns at the fastest corner)
    * - code ready
-     - code_valid rises on the third rising clock edge after LATCH rises, 20 to 30 ns at 100 MHz. The counter must have settled by then
+     - code_valid rises on the third rising clock edge after LATCH rises, 20 to 30 ns at 100 MHz. The counter must have settled by then. At ss_cold a stop within about 5 ps of a T3 rise can leave the ring stalled near mid-rail for about 20 ns, so that the counter is still rippling at the capture (the carry_decisions row, unmet)
    * - time_ps ready
      - 47 clock periods after code_valid rises. A normal capture before then restarts the rescaling, so time_ps belongs to the newer code
    * - lsb_fs ready
@@ -180,9 +180,9 @@ test counts outputs that are still unknown after reset.
 A photon that arrives within the stop flip-flop's arming time reads either the code of that STOP
 edge or the code of the next one, unless it lands inside a window of femtoseconds to a few
 picoseconds where the flip-flop resolves late. The photon bench bisects the photon time onto the
-flip-flop's decision point and fits its resolving time constant. In the same run the time constant was 35.8 ps
-at tt and 76.9 ps at ss_hot, and the probability that a photon arriving uniformly within a 50 ns
-STOP period reads more than 1 LSB from both edges' codes was 3.7e-7 at tt and 4.6e-6 at ss_hot.
+flip-flop's decision point and fits its resolving time constant. In the same run the time constant was 28.3 ps
+at tt and 66.3 ps at ss_hot, and the probability that a photon arriving uniformly within a 50 ns
+STOP period reads more than 1 LSB from both edges' codes was 2.5e-6 at tt and 2.8e-5 at ss_hot.
 
 Results
 -------
@@ -215,8 +215,8 @@ Rows not met: @UNMET@. Their reasons and the attempts made are listed in ``signo
 
 .. figure:: core_layout.png
 
-   Drawn core (ring, comparators, level shifter, toggle stage 0 and dummies), 179.2 um by
-   50.8 um, drawn by ``make layout``.
+   Drawn core (ring, comparators, level shifter, toggle stage 0 and dummies), 126.7 um by
+   48.5 um, drawn by ``make layout``.
 
 Runs
 ----

@@ -310,5 +310,6 @@ below came up while they were checked against the transistors.
      - serious
      - None yet. Stronger keepers shorten the stall but slow the ring, whose LSB at ss_hot is
        134.6 ps against the 135 ps goal, and a later capture narrows the window without closing
-       it.
+       it. The shifter holds CK0 through the stall, so a hold on CK0 opened by LATCH would keep
+       the counter and the assembler on the T3 that the comparators latched with.
      - ``carry_decisions`` row (project row, every corner), missed at ss_cold and listed.

@@ -276,7 +276,8 @@ Calibration short with the drawn core
    rises once a conversion and crosses into VDDRO on the fall of an identical NMOS-driven node, and
    the ring's enable is formed from the two on VDDRO alone, so the start and the stop are timed by
    edges of one kind at every corner. The enable latency fell from about 750 ps to about 200 ps,
-   and the calibration code reads within 0.41 LSB at ff_cold and 0.25 LSB at tt.
+   and with the compact core and CAL_OFFSET = -1 the calibration code reads within 0.78 LSB at
+   every corner (CI run on commit 21b4815).
 
 Channel offset over VDDRO and corners
    The model's zero-interval offset is -0.6 to -1.1 LSB at tt, ss_hot and ss_cold over VDDRO 1.5
@@ -285,8 +286,9 @@ Channel offset over VDDRO and corners
    error is within 0.85 LSB at three corners and reaches 2.18 LSB at ff_cold and VDDRO 1.98 V.
    OFFSET = -2 moves the worst to 1.78 LSB at ss_cold and puts tt at 1.74 LSB, so the assembler
    kept the typical value. With the ring started and stopped by STARTED and STOPPED (above) the
-   offset is -0.2 to +0.5 LSB at every corner and VDDRO, OFFSET is 0, and the calibrated error is
-   within 0.97 LSB at every corner.
+   offset is -0.3 to +0.4 LSB at every corner and VDDRO with the compact core, OFFSET is 0,
+   CAL_OFFSET is -1, and the calibrated error is within 1.08 LSB at every corner (CI run on
+   commit 21b4815).
 
 Planted keeper slip stalled the ring
    A ring keeper drawn ten times too wide stops the ring, so the lsb row gives no figure and the

@@ -143,7 +143,7 @@ Results
 -------
 
 These figures come from the model, with its parameters from the extracted core, in the CI run
-on commit 06ee2f7 (``signoff run signoff/levelstamp.toml``, bench ``model`` at every corner).
+on commit 21b4815 (``signoff run signoff/levelstamp.toml``, bench ``model`` at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -156,40 +156,42 @@ on commit 06ee2f7 (``signoff run signoff/levelstamp.toml``, bench ``model`` at e
      - ``cal_error_lsb``
      - ``jitter_ps`` (estimate)
    * - tt
-     - 113.67 ps
-     - 113.59 ps
-     - 0.07
-     - -0.68 to -0.87 LSB
-     - 0.82
-     - 1.62
+     - 116.94 ps
+     - 116.89 ps
+     - 0.04
+     - -0.19 to +0.24 LSB
+     - 0.90
+     - 1.84
    * - ss_hot
-     - 131.33 ps
-     - 131.55 ps
-     - 0.17
-     - -0.96 to -1.10 LSB
-     - 0.73
-     - 1.56
+     - 134.29 ps
+     - 134.54 ps
+     - 0.19
+     - +0.06 to +0.42 LSB
+     - 0.84
+     - 1.75
    * - ss_cold
-     - 130.35 ps
-     - 130.20 ps
-     - 0.12
-     - -0.59 to -1.01 LSB
-     - 0.85
-     - 2.38
+     - 134.39 ps
+     - 134.29 ps
+     - 0.07
+     - -0.28 to +0.31 LSB
+     - 1.08
+     - 2.66
    * - ff_cold
-     - 98.84 ps
-     - 98.68 ps
-     - 0.16
-     - -1.82 to -2.60 LSB
-     - 2.18 (missed, at VDDRO 1.98 V)
-     - 1.42
+     - 102.60 ps
+     - 102.49 ps
+     - 0.10
+     - -0.17 to +0.38 LSB
+     - 0.94
+     - 1.64
 
-The assembler subtracts OFFSET = -1, the typical offset. The calibrated error is set by the
-channel offset that is left after it: within 0.85 LSB at tt, ss_hot and ss_cold, but 1.51 to
-2.18 LSB at ff_cold, whose ring starts about 120 ps later against its stop than at tt
+The assembler subtracts OFFSET = 0 and CAL_OFFSET = -1. The ring is started and stopped by
+STARTED and STOPPED, each crossing into VDDRO on an identical NMOS-driven fall, so the
+zero-interval offset stays within -0.3 to +0.4 LSB over the corners and VDDRO, and the
+calibrated error is within 1.08 LSB at every corner (ss_cold). With the first enable, which
+crossed S alone, ff_cold read an offset of -1.8 to -2.6 LSB and a calibrated error of 2.18 LSB
 (``doc/failures.rst``). ``results/model_vddro.csv`` holds the LSB and the calibrated error at
 seven VDDRO values for each corner of that run, and ``doc/datasheet.rst`` plots them. The
-records of the make targets use the same circuit: ``results/calib_tt_1.5.txt`` (0.78 LSB),
-``results/calib_tt_1.98.txt`` (0.63 LSB), ``results/calib_ff_cold_1.98.txt`` (2.18 LSB, missed),
+records of the make targets use the same circuit: ``results/calib_tt_1.5.txt`` (0.90 LSB),
+``results/calib_tt_1.98.txt`` (0.69 LSB), ``results/calib_ff_cold_1.98.txt`` (0.76 LSB),
 the full-scale INL at tt and 1.8 V in ``results/inl_tt.txt`` (0.17 LSB), and the code density of
 each corner against the stop sweeps of the CI run in ``results/density_CORNER.txt``.

@@ -61,8 +61,8 @@ Resolution and range
      - levelstamp
    * - LSB (ring period / 8)
      - 33 ps at VDDRO 1.2 V, 112 ps at 0.7 V
-     - 113.6 ps at VDDRO 1.8 V, tt; 131.6 ps at ss_hot (transistors with the core extracted,
-       CI run on commit 06ee2f7)
+     - 116.9 ps at VDDRO 1.8 V, tt; 134.6 ps at ss_hot (transistors with the core extracted,
+       CI run on commit 21b4815)
    * - ring frequency
      - 2 to 4 GHz
      - about 1.1 GHz at tt and VDDRO 1.8 V
@@ -125,7 +125,7 @@ Area and power
 The original pixel is 9.2 um by 9.2 um for the electronics of one channel (18.4 um by 9.2 um with
 the SPAD pair), and its ring supply draws 16.5 nW per TDC at the sensor's low duty cycle. The
 drawn levelstamp core alone (ring, four comparators, level shifter, toggle stage 0, dummies) is
-126.7 um by 48.5 um (``make layout``). During a 100 ns conversion levelstamp draws 1.98 mW from
-VDD and VDDRO at tt (transistors with the core extracted, CI run on commit 06ee2f7), which misses
+126.7 um by 48.5 um (``make layout``). During a 100 ns conversion levelstamp draws 1.73 mW from
+VDD and VDDRO at tt (transistors with the core extracted, CI run on commit 21b4815), which misses
 the specification's 1.3 mW and is listed as open. The original reports no power during a
 conversion, so the two figures are not comparable.

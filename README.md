@@ -23,7 +23,7 @@ and count into an 11-bit code whose LSB is one ring stage delay (the ring period
 ## Results
 
 Every figure in the table comes from one CI run (`.ci/run` in a fresh clone with an empty HOME,
-`make test`, on commit 06ee2f7), with the core (ring, comparators, level shifter, toggle stage 0
+`make test`, on commit 21b4815), with the core (ring, comparators, level shifter, toggle stage 0
 and dummies) simulated as drawn and extracted, and the rest of the channel (quench, trigger,
 toggle stages 1 to 7) on the schematic. The assembler is co-simulated where a bench needs a code.
 A figure is the worst over the corners that its row names. `doc/datasheet.rst` lists every row
@@ -60,6 +60,22 @@ with its margin, written by `make datasheet` from the same run.
 | conversion at ss, 0 C, VDD 1.62 V, VDDRO 1.98 V (convert_ss_cold_low_vdd, project row) | 1 LSB | 0.0008 LSB | ss_hot at 0 C | met |
 | conversion at ff, 85 C, VDD 1.62 V (convert_ff_hot, project row) | 1 LSB | 0.033 LSB | ff_cold at 85 C | met |
 | core alone: LSB at VDDRO 1.8 V (core lsb, goal 135 ps) | 150 ps | 134.2 ps | ss_cold (ss_hot 134.2, tt 116.8, ff_cold 102.6) | met, goal met |
+
+In that CI run the channel's configuration ended SIGNOFF OPEN: the power row and the
+carry_decisions row (ss_cold) are missed and listed in `signoff/pending`, and every other row is
+met. Both of the channel's planted faults were caught (the enable slip read a calibrated error of
+5.7 LSB at ff_cold, the late-wrap slip 645 logic failures), and the core's configuration ended
+SIGNOFF PASS with both of its faults caught (the layout slip by LVS, the comparator slip at
+153.8 ps at ss_cold).
+
+The power of 1.73 mW at tt splits into 0.81 mW on VDDRO, all of it the ring, and 0.93 mW on VDD,
+of which the level shifter (with CK0's wire and load) takes 0.60 mW, toggle stage 0 0.23 mW and
+the trigger, comparators and counter stages 1 to 7 the remaining 0.10 mW. The split comes from a
+copy of the power deck of the signoff run on commit 6fa46fe (the same core, and the same
+1.73 mW), with the shifter's and toggle stage 0's PMOS on VDD sources of their own, run by hand
+outside CI. The shifter charges its drawn wiring and fights its
+ratioed cross-coupled pair at the 1.1 GHz ring rate, and its redesigns so far lost a mid-rail
+stall or the low-VDD crossing (`doc/failures.rst`).
 
 The convert, interval, sweep and carry benches place every stop from a bin edge that they bisect
 in the same run, so a correct channel reads its expected code exactly. The sweep's DNL is resolved
@@ -111,12 +127,12 @@ because its drawn nodes carry 11 to 17 fF of wiring each.
 
 | figure | value | run |
 |---|---|---|
-| DRC (KLayout and Magic), LVS, PEX | pass | `signoff run signoff/core.toml` in the CI run on commit 06ee2f7 |
-| planted faults | the layout slip caught by LVS; the comparator slip no longer caught (145.5 ps against the 150 ps row, listed) | same run |
-| LSB of the core alone (lsb, limit 150 ps, goal 135 ps) | 113.6 ps | tt, same run |
-| | 131.3 ps (meets the goal) | ss_hot, same run |
-| | 130.2 ps | ss_cold, same run |
-| | 98.8 ps | ff_cold, same run |
+| DRC (KLayout and Magic), LVS, PEX | pass | `signoff run signoff/core.toml` in the CI run on commit 21b4815 |
+| planted faults | the layout slip caught by LVS; the comparator slip caught at 153.8 ps (ss_cold) against the 150 ps row | same run |
+| LSB of the core alone (lsb, limit 150 ps, goal 135 ps) | 116.8 ps | tt, same run |
+| | 134.2 ps (meets the goal) | ss_hot, same run |
+| | 134.2 ps (meets the goal) | ss_cold, same run |
+| | 102.6 ps | ff_cold, same run |
 | load of each ring node, wiring, gate and junction | 25.3 to 25.8 fF, spread 1.95% (limit 3%) | `python3 -m levelstamp.balance build/extracted/core.spice`, also `tests/test_node_balance.py` |
 
 ## Assembler flow
@@ -232,12 +248,13 @@ two periods of its real 100 MHz clock have passed after the stop, because the RT
 its own and its timing at 100 MHz is the flow's to check.
 
 The CI run behind the results (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took
-22 minutes of wall time and 144 CPU-minutes (140.5 user and 3.4 system), within the 200 planned
-with the model and the flow. The channel's benches took 18.3 minutes of that wall time and its
-faults 2 minutes, and the core's configuration about 1 minute. Single runs timed with `signoff
-sim` on this machine: the model bench takes about 2.5 CPU-minutes a corner, the flow about
-5.5 minutes of wall time and 7.4 CPU-minutes on two threads, and the logic bench a few seconds.
-On a machine with 2 cores the same CI run would need a little over 70 minutes, from its CPU time.
+26.5 minutes of wall time and 171 CPU-minutes (167.3 user and 4.1 system), within the 200
+planned with the model and the flow. The carry bench's bisection onto both T3 decision points
+adds about 2 CPU-minutes a corner, and the rows at VDDRO 1.5 V and VDD 1.62 V add one carry run
+(about 7 minutes) and one idle run. Single runs timed with `signoff sim` on this machine: the
+carry bench takes about 6 minutes at ss_hot, the model bench about 2.5 CPU-minutes a corner, the
+flow about 5.5 minutes of wall time on two threads, and the logic bench a few seconds. On a
+machine with 2 cores the same CI run would need about 86 minutes, from its CPU time.
 
 Process skews and passives against the transistors are run outside CI by `make corners` (see
 `doc/corners.rst`); supply and temperature crossings are rows of the channel's configuration.
