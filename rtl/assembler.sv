@@ -51,7 +51,6 @@ module assembler #(
     logic                  latch_seen;
     logic [3:0]            thermometer;
     logic [2:0]            fine;
-    logic [CODE_BITS-1:0]  raw;
     logic [3:0]                  fine_less;
     logic [3:0]                  fine_less_cal;
     logic signed [CODE_BITS-2:0] count_less;
@@ -130,7 +129,6 @@ module assembler #(
     // Remove the offsets. Each subtraction is split at the fine code: the count less the offset's
     // whole periods is formed with and without a borrow beside the phase decode, which then only
     // selects one, because a carry rippling up from the decoded phase missed the slow corner.
-    assign raw = {q, fine};
     assign count_less = (CODE_BITS-1)'(q) - (CODE_BITS-1)'(OFFSET >>> 3);
     assign count_less_borrow = count_less - 1'b1;
     assign fine_less = {1'b0, fine} - 4'(OFFSET & 7);
