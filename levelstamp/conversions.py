@@ -214,26 +214,35 @@ def long_lsb(pairs):
 
 
 def bisect(channel, low, high, code, steps):
-    """The bracket [low, high] of stop intervals halved steps times onto the first that reads code, and the codes read."""
-    readings = []
+    """The bracket [low, high] of stop intervals halved steps times onto the first that reads code.
+
+    Returns the bracket, every conversion read (its interval measured from SPKN falling to STOP
+    rising) and the two conversions at the bracket's ends, None where that end was never read."""
+    readings, ends = [], [None, None]
     for _ in range(steps):
         middle = (low + high) / 2
-        found = channel.convert(middle, advance=False)[0]
+        found, photon, stop = channel.convert(middle, advance=False)[:3]
         print(f"bisection: {middle * 1e12:.6f} ps reads {found:.0f}", file=sys.stderr)
-        readings.append(int(found))
-        low, high = (low, middle) if found >= code else (middle, high)
-    return low, high, readings
+        conversion = Conversion(stop - photon, int(found))
+        readings.append(conversion)
+        if found >= code:
+            high, ends[1] = middle, conversion
+        else:
+            low, ends[0] = middle, conversion
+    return low, high, readings, ends
 
 
-def find_edge(channel, estimate, lsb, number, bracket=False):
+def find_edge(channel, estimate, lsb, number):
     """The stop interval at which the channel starts to read number transitions, bisected within REACH LSB of the estimate.
 
     The assembler reads number less its OFFSET. Every stop is placed from a bisected edge rather
     than from the ring map's freeze delay, which is taken from the ring's start. The shared run must
-    be paused before the window."""
+    be paused before the window. Returns the bracket and the conversions read at its two ends."""
     code = number - model.assembler_offsets()[0]
-    low, high, _ = bisect(channel, estimate - REACH * lsb, estimate + REACH * lsb, code, BISECTIONS)
-    return (low, high) if bracket else (low + high) / 2
+    low, high, _, ends = bisect(channel, estimate - REACH * lsb, estimate + REACH * lsb, code, BISECTIONS)
+    if None in ends:
+        raise MeasurementError(f"the bisection of code {code} read only one side of its edge")
+    return (low, high), ends
 
 
 def decision_misses(readings, code):
@@ -258,7 +267,8 @@ def decisions(channel, bracket, lsb, number):
             centre = (bracket[0] + bracket[1]) / 2 + 4 * lsb
             low, high = centre - REACH * lsb, centre + REACH * lsb
             steps = DECISION_BISECTIONS
-        low, high, readings = bisect(channel, low, high, edge - offset, steps)
+        low, high, readings, _ = bisect(channel, low, high, edge - offset, steps)
+        readings = [one.code for one in readings]
         misses += decision_misses(readings[-DECIDING:], edge - offset)
         widths.append(high - low)
         print(f"decision of code {edge - offset}: {low * 1e12:.6f} to {high * 1e12:.6f} ps, read "
@@ -267,17 +277,21 @@ def decisions(channel, bracket, lsb, number):
 
 
 def run_pair(channel, ring, setup):
-    """A reference conversion and a long one, each at a bin centre, ends a known number of bins apart."""
+    """A reference conversion and a long one, each at a bin centre, ends a known number of bins apart.
+
+    Each conversion's own code is also judged against its interval, at the bin centre and at
+    both ends of the bisected edge that placed it."""
     pairs = setup.get("long_periods") or math.floor(setup["long_time"] / ring.period)
     reference, long, lsb = setup["reference"], 8 * pairs + 6, ring.lsb
     estimates = [ring.stop_for(reference), ring.stop_for(long)]
     end = PHOTON + estimates[1] + (REACH + 1) * lsb + LATCH_WAIT + SAMPLE_AFTER + 1e-9
     channel.run(end, pause=PHOTON + estimates[0] - (REACH + 0.5) * lsb - FORK_LEAD)
-    results = []
+    results, own = [], []
     for number, estimate, extra in [(reference, estimates[0], None), (long, estimates[1], long_lsb(pairs))]:
         channel.simulator.pause_after(PHOTON + estimate - (REACH + 0.5) * lsb - FORK_LEAD)
-        centre = find_edge(channel, estimate, lsb, number) + lsb / 2
-        results.append(channel.convert(centre, extra))
+        (low, high), ends = find_edge(channel, estimate, lsb, number)
+        results.append(channel.convert((low + high) / 2 + lsb / 2, extra))
+        own += ends + [Conversion(results[-1][2] - results[-1][1], int(results[-1][0]))]
     (code_reference, photon, stop), (code_long, photon_long, stop_long, long_lsb_found) = results
     print(f"code_reference = {code_reference:.0f}")
     print(f"code_long = {code_long:.0f}")
@@ -286,7 +300,11 @@ def run_pair(channel, ring, setup):
         raise MeasurementError("a conversion gave no valid code")
     error = measure.conversion_error(Conversion(stop - photon, int(code_reference)),
                                      Conversion(stop_long - photon_long, int(code_long)), long_lsb_found)
-    return {"error_lsb": abs(error), "lsb_ps": long_lsb_found * 1e12}
+    for one in own:
+        print(f"own code: {one.code} at {one.interval * 1e12:.2f} ps reads "
+              f"{measure.code_error(one, long_lsb_found):+.3f} LSB", file=sys.stderr)
+    return {"error_lsb": abs(error), "lsb_ps": long_lsb_found * 1e12,
+            "code_error_lsb": abs(measure.worst_code_error(own, long_lsb_found))}
 
 
 def run_sweep(channel, ring, setup, folder):
@@ -295,7 +313,7 @@ def run_sweep(channel, ring, setup, folder):
     step, count = lsb / 8, 8 * setup["bins"]
     end = PHOTON + estimate + REACH * lsb + (count + 8) * step + LATCH_WAIT + SAMPLE_AFTER + 1e-9
     channel.run(end, pause=PHOTON + estimate - (REACH + 0.5) * lsb - FORK_LEAD)
-    bracket = find_edge(channel, estimate, lsb, setup["first"], bracket=True)
+    bracket, _ = find_edge(channel, estimate, lsb, setup["first"])
     edge = (bracket[0] + bracket[1]) / 2
     found = decisions(channel, bracket, lsb, setup["first"]) if setup.get("decisions") else {}
     start = float(f"{edge - lsb / 2:.9e}")
@@ -304,14 +322,19 @@ def run_sweep(channel, ring, setup, folder):
     # Record the run as make sweep reads it
     folder = Path(folder)
     (folder / "lsb.txt").write_text(f"lsb {lsb:.9e}\n")
-    lines = []
+    lines, own = [], []
     for index in range(count):
-        code = channel.convert(start + index * step)[0]
+        code, photon, stop = channel.convert(start + index * step)[:3]
         lines.append(f"point {index} {code:.0f}\n")
+        own.append(Conversion(stop - photon, int(code)))
         (folder / "points.txt").write_text("".join(lines))
     (folder / "sweep.txt").write_text(f"start {start:.9e} step {step:.9e}\n")
     invalid = sum(" -1\n" in line for line in lines)
     print(f"invalid = {invalid}")
+
+    # Judge each code against its own interval from SPKN falling to STOP rising
+    found["code_error_lsb"] = abs(measure.worst_code_error(own, lsb))
+    found["code_offset_lsb"] = measure.mean_code_error(own, lsb)
     return {"lsb_ps": lsb * 1e12, **post.figures(setup["bench"], folder), **found}
 
 

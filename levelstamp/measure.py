@@ -106,6 +106,33 @@ def carry_error(conversions, lsb):
     return (max(residuals) - min(residuals)) / 2
 
 
+def code_error(conversion, lsb):
+    """One conversion's own error in LSB (signed): the centre of its code's bin, (code + 1/2) LSB,
+    against its interval, as the assembler's time_ps reads the code."""
+    _check_lsb(lsb)
+    if conversion.code < 0:
+        raise MeasurementError("a conversion gave no valid code")
+    if not math.isfinite(conversion.interval):
+        raise MeasurementError(f"the interval {conversion.interval!r} is not a number")
+    return conversion.code + 0.5 - conversion.interval / lsb
+
+
+def worst_code_error(conversions, lsb):
+    """The own code error of largest magnitude over the conversions, in LSB (signed)."""
+    errors = [code_error(one, lsb) for one in conversions]
+    if not errors:
+        raise MeasurementError("no conversions to take the code error of")
+    return max(errors, key=abs)
+
+
+def mean_code_error(conversions, lsb):
+    """The mean own code error in LSB, the zero-interval offset of a sweep over whole bins."""
+    errors = [code_error(one, lsb) for one in conversions]
+    if not errors:
+        raise MeasurementError("no conversions to take the code error of")
+    return sum(errors) / len(errors)
+
+
 def conversion_error(reference, long, lsb):
     """Code difference of two conversions against their interval difference, in LSB (signed)."""
     _check_lsb(lsb)

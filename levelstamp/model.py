@@ -206,6 +206,12 @@ class Ring:
         edges = np.concatenate([[0.0], np.cumsum(self.shares)[:-1]])
         return STATES * periods + int(np.count_nonzero(edges < rest))
 
+    def edge(self, number):
+        """Interval from SPKN falling to STOP rising at its pin at which transition number (from 1) is just kept."""
+        if number < 1:
+            raise MeasurementError(f"there is no transition {number}")
+        return self.start - self.freeze + self.stage_delay * float(np.sum(np.resize(self.shares, number - 1)))
+
     def offset_lsb(self, calibration=False):
         """Code position of a zero interval in LSB, as the assembler's offsets count it."""
         shift = self.calibration_shift if calibration else 0.0

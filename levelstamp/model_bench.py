@@ -31,6 +31,9 @@ SETTLE = 5
 FORK_LEAD = 100e-12
 STEP = 1e-9
 
+# The model's code is held to the transistors' a quarter of an LSB either side of a predicted edge
+QUARTER = 0.25
+
 # The ring's period converges within 0.5% at a 25 ps step and reads 3% long at 1 ns
 TMAX = "25p"
 
@@ -128,12 +131,19 @@ def ring_run(simulator, vddro, stop_delay):
     def due(number):
         return start + float(np.sum(np.resize(durations, number - 1)))
 
+    # The STOP source leads the STOP pin by its driver's delay
+    leads = []
+
     def outcome(stop):
         def work(child):
             child.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} {photon + stop:.9e} 30p 30p 1n 2 ]")
             child.pause_after(photon + stop + stop_delay + max(SETTLE * stage_delay, 2e-9))
-            return [completed(child, vddro)]
-        return int(simulator.fork(work)[0])
+            time, probe = vectors(child, ["stop"])
+            pin = first(conversions.crossings(time, probe["stop"], simulator.vdd / 2, True), "rise of STOP")
+            return [completed(child, vddro), pin]
+        done, pin = simulator.fork(work)
+        leads.append(pin - photon - stop)
+        return int(done)
 
     target = needed
     while photon + due(target) - stop_delay - PROBE_LEAD * stage_delay - FORK_LEAD < simulator.time() + FORK_LEAD:
@@ -148,10 +158,58 @@ def ring_run(simulator, vddro, stop_delay):
     edge = (low + high) / 2
     if min(edge - probe_stop + 0.3 * stage_delay, probe_stop + due(done + 1) - due(done) + 0.3 * stage_delay - edge) < 0.02 * stage_delay:
         raise MeasurementError(f"transition {done + 1} does not change inside the bisection window at VDDRO {vddro} V")
+    # Average the driver's delay, whose pin crossing moves by a few ps with the solver's steps
+    lead = float(np.mean(leads))
+    if max(leads) - min(leads) > 0.1 * stage_delay:
+        raise MeasurementError(f"the STOP driver's delay moves by {(max(leads) - min(leads)) * 1e12:.2f} ps between runs")
     freeze = due(done + 1) - edge
-    log(f"VDDRO {vddro} V: transition {done + 1} completes for STOP up to {freeze * 1e12:.1f} ps before it")
+    log(f"VDDRO {vddro} V: transition {done + 1} completes for STOP up to {freeze * 1e12:.1f} ps before it "
+        f"(the driver's delay {lead * 1e12:.1f} ps, spread {(max(leads) - min(leads)) * 1e12:.1f} ps)")
     return {"vddro": vddro, "stage_delay": stage_delay, "durations": durations.tolist(),
-            "shares": (durations / stage_delay).tolist(), "start": start, "freeze": freeze}
+            "shares": (durations / stage_delay).tolist(), "start": start, "freeze": freeze, "stop_lead": lead}
+
+
+# The model against one transistor conversion either side of a predicted edge
+
+def model_check(simulator, ring, lead, stop_delay, offset):
+    """Transistor conversions a quarter LSB either side of the model's edge of one transition whose
+    codes differ from the model's, at the ring's VDDRO.
+
+    Each interval is measured from SPKN falling to STOP rising at its pin, and the model's code is
+    taken at that interval, so the check holds the model's stop timing to a quarter LSB."""
+    vddro, stage_delay = ring.vddro, ring.stage_delay
+    simulator.command(f"alter vddro dc = {vddro}")
+    simulator.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} 1 30p 30p 1n 2 ]")
+    simulator.command("delete all")
+    simulator.command(f"stop when time > {PHOTON + STEP:.6e}")
+    simulator.command(f"tran 10p 1u 0 {TMAX}")
+    time, probe = vectors(simulator, ["xdut.spkn"])
+    photon = first(conversions.crossings(time, probe["xdut.spkn"], simulator.vdd / 2, False), "fall of SPKN")
+
+    # Take the first transition whose early conversion is still ahead of the paused run
+    number = 1
+    while photon + ring.edge(number) - QUARTER * stage_delay - lead - FORK_LEAD < simulator.time() + FORK_LEAD:
+        number += 1
+    simulator.pause_after(photon + ring.edge(number) - QUARTER * stage_delay - lead - FORK_LEAD)
+
+    misses = 0
+    for side in (-QUARTER, QUARTER):
+        target = ring.edge(number) + side * stage_delay
+
+        def work(child):
+            child.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} {photon + target - lead:.9e} 30p 30p 1n 2 ]")
+            child.pause_after(photon + target + stop_delay + max(SETTLE * stage_delay, 2e-9))
+            time, probe = vectors(child, ["stop", "xdut.spkn"])
+            spkn = first(conversions.crossings(time, probe["xdut.spkn"], simulator.vdd / 2, False), "fall of SPKN")
+            pin = first(conversions.crossings(time, probe["stop"], simulator.vdd / 2, True), "rise of STOP")
+            return [completed(child, vddro), pin - spkn]
+        done, interval = simulator.fork(work)
+        read = model.frozen_code(int(done)) - offset
+        predicted = model.frozen_code(ring.transitions_before(interval)) - offset
+        misses += read != predicted
+        log(f"VDDRO {vddro} V: STOP {interval * 1e12:.2f} ps after SPKN, {side:+.2f} LSB from the model's edge of "
+            f"transition {number}, reads code {read} where the model reads {predicted}")
+    return misses
 
 
 # Path runs
@@ -332,14 +390,21 @@ def main():
         (folder / "model_noise.sp").write_text(conversions.bench_deck("model_noise.sp", header, netlist, "model stage noise"))
         simulator.command(f"source {folder / 'model_noise.sp'}")
         noise = noise_runs(simulator, fit, kit_coefficients(header))
+        parameters = {"corner": corner, "vddro": corner_vddro, "fit": fit, "rings": rings, "noise": noise,
+                      "calibration_shift": paths["calibration_shift"], "paths": paths, "transistor_lsb": transistor_lsb}
+        (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
+
+        # The model's code against two ring runs at the corner's VDDRO
+        simulator.command(f"source {folder / 'model_ring.sp'}")
+        simulator.command("save " + " ".join(f"v({name})" for name in RING_PROBES))
+        lead = float(np.mean([run["stop_lead"] for run in rings]))
+        code_misses = model_check(simulator, model.ring_at(parameters, corner_vddro), lead, paths["stop"],
+                                  model.assembler_offsets()[0])
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     # Model figures
-    parameters = {"corner": corner, "vddro": corner_vddro, "fit": fit, "rings": rings, "noise": noise,
-                  "calibration_shift": paths["calibration_shift"], "paths": paths, "transistor_lsb": transistor_lsb}
-    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
     try:
         model_lsb = model.stage_delay_at(fit, CHANNEL_VDDRO)
         worst = []
@@ -358,6 +423,7 @@ def main():
     print(f"transistor_lsb_ps = {transistor_lsb * 1e12:.3f}")
     print(f"lsb_error_pct = {abs(model_lsb / transistor_lsb - 1) * 100:.4g}")
     print(f"cal_error_lsb = {abs(model.worst(worst)):.4g}")
+    print(f"code_misses = {code_misses}")
     print(f"jitter_ps = {jitter_ps:.4g}")
     print("jitter_ps is an estimate from .noise of one stage at its switching point", file=sys.stderr)
     return 0

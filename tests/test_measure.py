@@ -101,3 +101,46 @@ def test_uneven_steps_fail():
     conversions[30] = Conversion(conversions[30].interval + 0.005 * LSB / 8, conversions[30].code)
     with pytest.raises(measure.MeasurementError):
         measure.worst_dnl(conversions, LSB)
+
+
+def test_code_error_of_an_ideal_quantiser_is_within_half_an_lsb():
+    errors = [measure.code_error(one, LSB) for one in ideal_sweep(first_code=0, offset=0)]
+    assert min(errors) == pytest.approx(-0.375)
+    assert max(errors) == pytest.approx(0.5)
+    assert measure.mean_code_error(ideal_sweep(first_code=0, offset=0), LSB) == pytest.approx(1 / 16)
+
+
+def test_code_error_reads_a_code_one_short_with_its_sign():
+    sweep = [Conversion(one.interval + 5 * LSB, one.code + 5) for one in ideal_sweep(first_code=0, offset=0)]
+    short = [Conversion(one.interval, one.code - 1) for one in sweep]
+    assert measure.worst_code_error(short, LSB) == pytest.approx(-1.375)
+    long = [Conversion(one.interval, one.code + 1) for one in sweep]
+    assert measure.worst_code_error(long, LSB) == pytest.approx(1.5)
+
+
+def test_code_error_catches_a_factor_of_two_in_lsb_and_a_late_interval():
+    # Code 40 at 40.5 LSB reads 0; at twice the LSB or half the interval it reads about 20 LSB high
+    centre = Conversion(40.5 * LSB, 40)
+    assert measure.code_error(centre, LSB) == pytest.approx(0)
+    assert measure.code_error(centre, 2 * LSB) == pytest.approx(20.25)
+    assert measure.code_error(Conversion(centre.interval / 2, 40), LSB) == pytest.approx(20.25)
+
+
+def test_worst_code_error_in_both_orders():
+    conversions = [Conversion(10.5 * LSB, 10), Conversion(20.2 * LSB, 19), Conversion(30.1 * LSB, 30)]
+    assert measure.worst_code_error(conversions, LSB) == pytest.approx(-0.7)
+    assert measure.worst_code_error(conversions[::-1], LSB) == pytest.approx(-0.7)
+    flipped = [Conversion(10.5 * LSB, 10), Conversion(20.8 * LSB, 21), Conversion(30.9 * LSB, 30)]
+    assert measure.worst_code_error(flipped, LSB) == pytest.approx(0.7)
+    assert measure.worst_code_error(flipped[::-1], LSB) == pytest.approx(0.7)
+
+
+def test_code_error_refuses_missing_or_garbled_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.code_error(Conversion(1e-9, -1), LSB)
+    with pytest.raises(measure.MeasurementError):
+        measure.code_error(Conversion(float("nan"), 3), LSB)
+    with pytest.raises(measure.MeasurementError):
+        measure.code_error(Conversion(1e-9, 3), 0)
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_code_error([], LSB)

@@ -186,6 +186,25 @@ def test_uneven_state_moves_the_count():
     assert ring.transitions_before(5.5 * STAGE) == 5
 
 
+def test_edge_is_where_the_count_steps():
+    print("edges of transitions")
+    shares = [1, 1, 1, 2, 1, 1, 1, 0]
+    ring = even_ring(offset_lsb=0.5, shares=shares)
+    assert ring.edge(1) == pytest.approx(-0.5 * STAGE)
+    assert ring.edge(5) == pytest.approx(4.5 * STAGE)
+    assert ring.edge(6) == pytest.approx(5.5 * STAGE)
+    assert ring.edge(13) == pytest.approx(12.5 * STAGE)
+    for number in [1, 5, 6, 13, 30]:
+        assert ring.transitions_before(ring.edge(number) - 0.01 * STAGE) == number - 1
+        assert ring.transitions_before(ring.edge(number) + 0.01 * STAGE) == number
+    with pytest.raises(MeasurementError):
+        ring.edge(0)
+
+
+def test_later_freeze_moves_the_edge_earlier():
+    assert even_ring(offset_lsb=0.6).edge(10) == pytest.approx(even_ring(offset_lsb=0.0).edge(10) - 0.6 * STAGE)
+
+
 def test_frozen_code_matches_the_count():
     for completed in [0, 1, 7, 8, 9, 2047, 2048, 7000]:
         assert model.frozen_code(completed) == completed
