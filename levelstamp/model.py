@@ -29,6 +29,10 @@ STATES = 8
 # Johnson states T0 T1 T2 T3 of phase p, from the reset state p = 4
 JOHNSON = ["0000", "1000", "1100", "1110", "1111", "0111", "0011", "0001"]
 
+# States (n - 1) mod 8 after which transition n lowers its node, and after which it raises it
+FALLING = (0, 1, 2, 3)
+RISING = (4, 5, 6, 7)
+
 # The nfet_01v8 subcircuit of the kit scales its threshold mismatch by this factor of L and W
 # (in um), and the pfet_01v8 does not.
 NFET_FACTOR = ((0.008, 8, 0.992), (0.035, 7, 0.965), (0.001, 56, 0.999))
@@ -192,30 +196,38 @@ class Ring:
     calibration_shift: float
     transition_sigma: float
     spread: float
+    rise_shift: float = 0.0
 
-    def transitions_before(self, interval, calibration=False, noise=0.0):
-        """Completed transitions when STOP rises interval after SPKN falls, the phase rounded to a whole state."""
-        reach = interval + self.freeze + noise - self.start
-        if calibration:
-            reach += self.calibration_shift
-        position = reach / self.stage_delay
+    def kept(self, position, states):
+        """Transitions n in the given states ((n - 1) mod 8) whose steady place lies below position, in stage delays."""
         if position <= 0:
             return 0
         periods = math.floor(position / STATES)
         rest = position - STATES * periods
-        edges = np.concatenate([[0.0], np.cumsum(self.shares)[:-1]])
-        return STATES * periods + int(np.count_nonzero(edges < rest))
+        edges = np.concatenate([[0.0], np.cumsum(self.shares)[:-1]])[list(states)]
+        return len(states) * periods + int(np.count_nonzero(edges < rest))
+
+    def transitions_before(self, interval, calibration=False, noise=0.0):
+        """Completed transitions when STOP rises interval after SPKN falls, the phase rounded to a whole state.
+
+        A rising transition is kept for a stop rise_shift later than a falling one."""
+        reach = interval + self.freeze + noise - self.start
+        if calibration:
+            reach += self.calibration_shift
+        return (self.kept(reach / self.stage_delay, FALLING)
+                + self.kept((reach + self.rise_shift) / self.stage_delay, RISING))
 
     def edge(self, number):
         """Interval from SPKN falling to STOP rising at its pin at which transition number (from 1) is just kept."""
         if number < 1:
             raise MeasurementError(f"there is no transition {number}")
-        return self.start - self.freeze + self.stage_delay * float(np.sum(np.resize(self.shares, number - 1)))
+        freeze = self.freeze + (self.rise_shift if (number - 1) % STATES in RISING else 0.0)
+        return self.start - freeze + self.stage_delay * float(np.sum(np.resize(self.shares, number - 1)))
 
     def offset_lsb(self, calibration=False):
-        """Code position of a zero interval in LSB, as the assembler's offsets count it."""
+        """Code position of a zero interval in LSB, as the assembler's offsets count it, the mean of both edges."""
         shift = self.calibration_shift if calibration else 0.0
-        return 1 + (self.freeze + shift - self.start) / self.stage_delay
+        return 1 + (self.freeze + self.rise_shift / 2 + shift - self.start) / self.stage_delay
 
 
 def frozen_code(completed):
@@ -315,6 +327,7 @@ def ring_at(parameters, vddro):
                     shares=interpolate(vddro, points, [run["shares"] for run in runs]),
                     start=interpolate(vddro, points, [run["start"] for run in runs]),
                     freeze=interpolate(vddro, points, [run["freeze"] for run in runs]),
+                    rise_shift=interpolate(vddro, points, [run["freeze_rise"] - run["freeze"] for run in runs]),
                     calibration_shift=parameters["calibration_shift"],
                     transition_sigma=interpolate(vddro, noise_points, [one["transition_sigma"] for one in noise]),
                     spread=interpolate(vddro, noise_points, [one["spread"] for one in noise]))

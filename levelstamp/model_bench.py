@@ -131,7 +131,7 @@ def ring_run(simulator, vddro, stop_delay):
     def due(number):
         return start + float(np.sum(np.resize(durations, number - 1)))
 
-    # The STOP source leads the STOP pin by its driver's delay
+    # The STOP source leads the STOP pin by its driver's delay, so the freeze is timed at the pin
     leads = []
 
     def outcome(stop):
@@ -145,28 +145,46 @@ def ring_run(simulator, vddro, stop_delay):
         leads.append(pin - photon - stop)
         return int(done)
 
-    target = needed
-    while photon + due(target) - stop_delay - PROBE_LEAD * stage_delay - FORK_LEAD < simulator.time() + FORK_LEAD:
-        target += 1
-    probe_stop = due(target) - stop_delay - PROBE_LEAD * stage_delay
-    simulator.pause_after(photon + probe_stop - 2 * FORK_LEAD)
-    done = outcome(probe_stop)
-    low, high = probe_stop - 0.3 * stage_delay, probe_stop + due(done + 1) - due(done) + 0.3 * stage_delay
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        low, high = (low, middle) if outcome(middle) > done else (middle, high)
-    edge = (low + high) / 2
-    if min(edge - probe_stop + 0.3 * stage_delay, probe_stop + due(done + 1) - due(done) + 0.3 * stage_delay - edge) < 0.02 * stage_delay:
-        raise MeasurementError(f"transition {done + 1} does not change inside the bisection window at VDDRO {vddro} V")
+    def freeze_of(target, step):
+        """The freeze delay at the STOP pin of the transition that a stop some stage delays before
+        transition target first keeps, bisected; target moves on by step until it is ahead of the run."""
+        while photon + due(target) - stop_delay - PROBE_LEAD * stage_delay - FORK_LEAD < simulator.time() + FORK_LEAD:
+            target += step
+        probe_stop = due(target) - stop_delay - PROBE_LEAD * stage_delay
+        simulator.pause_after(photon + probe_stop - 2 * FORK_LEAD)
+        done = outcome(probe_stop)
+        low, high = probe_stop - 0.3 * stage_delay, probe_stop + due(done + 1) - due(done) + 0.3 * stage_delay
+        for _ in range(BISECTIONS):
+            middle = (low + high) / 2
+            low, high = (low, middle) if outcome(middle) > done else (middle, high)
+        edge = (low + high) / 2
+        if min(edge - probe_stop + 0.3 * stage_delay, probe_stop + due(done + 1) - due(done) + 0.3 * stage_delay - edge) < 0.02 * stage_delay:
+            raise MeasurementError(f"transition {done + 1} does not change inside the bisection window at VDDRO {vddro} V")
+        return target, done + 1, due(done + 1) - edge
+
+    # Bisect a falling and then a rising transition, four transitions apart, because the enable
+    # gates the NMOS and the PMOS of the stages at different moments
+    target, number, freeze = freeze_of(needed, 1)
+    _, second, second_freeze = freeze_of(target + 4, 8)
+    def rising(number):
+        return (number - 1) % model.STATES in model.RISING
+
+    if rising(number) == rising(second):
+        raise MeasurementError(f"transitions {number} and {second} move the same way at VDDRO {vddro} V")
+    if rising(number):
+        number, second, freeze, second_freeze = second, number, second_freeze, freeze
+
     # Average the driver's delay, whose pin crossing moves by a few ps with the solver's steps
     lead = float(np.mean(leads))
     if max(leads) - min(leads) > 0.1 * stage_delay:
         raise MeasurementError(f"the STOP driver's delay moves by {(max(leads) - min(leads)) * 1e12:.2f} ps between runs")
-    freeze = due(done + 1) - edge
-    log(f"VDDRO {vddro} V: transition {done + 1} completes for STOP up to {freeze * 1e12:.1f} ps before it "
-        f"(the driver's delay {lead * 1e12:.1f} ps, spread {(max(leads) - min(leads)) * 1e12:.1f} ps)")
+    freeze, freeze_rise = freeze - lead, second_freeze - lead
+    log(f"VDDRO {vddro} V: transitions {number} (falling) and {second} (rising) complete for STOP rising at its pin "
+        f"up to {freeze * 1e12:.1f} and {freeze_rise * 1e12:.1f} ps before them (the driver's delay "
+        f"{lead * 1e12:.1f} ps, spread {(max(leads) - min(leads)) * 1e12:.1f} ps)")
     return {"vddro": vddro, "stage_delay": stage_delay, "durations": durations.tolist(),
-            "shares": (durations / stage_delay).tolist(), "start": start, "freeze": freeze, "stop_lead": lead}
+            "shares": (durations / stage_delay).tolist(), "start": start, "freeze": freeze, "freeze_rise": freeze_rise,
+            "stop_lead": lead}
 
 
 # The model against one transistor conversion either side of a predicted edge

@@ -1,15 +1,16 @@
 // levelstamp code assembler
 `timescale 1ps / 1ps
 
-// Offsets are the raw codes of a zero interval. Over the corners and VDDRO 1.5 to 1.98 V the model
-// bench reads -0.3 to +0.4 LSB in normal mode, and the calmode bench reads the calibration code
-// 0.2 to 1.1 LSB short with no offset, so OFFSET is 0 and CAL_OFFSET is -1.
+// Offsets are the raw codes of a zero interval, from SPKN falling to STOP rising in normal mode.
+// Over the corners and VDDRO 1.5 to 1.98 V the model bench reads -0.60 to -0.80 LSB in normal
+// mode, and the calmode bench reads the calibration code 0.2 to 1.1 LSB short with no offset, so
+// OFFSET and CAL_OFFSET are both -1.
 //
 // R must stay high for at least three clock periods. Its synchroniser then clears the wrap count
 // and the Q7 edge detector after the counter's reset has brought Q7 low, so that fall is never
 // counted. CAL may change only while R is high, because it is read directly at capture.
 module assembler #(
-    parameter int OFFSET = 0,
+    parameter int OFFSET = -1,
     parameter int CAL_OFFSET = -1,
     parameter int STOP_PERIOD_PS = 50_000,
     parameter int WRAP_BITS = 5,

@@ -1,5 +1,6 @@
 """Known answers for the model's measurements, fits and arithmetic"""
 
+import dataclasses
 import json
 import math
 
@@ -205,6 +206,26 @@ def test_later_freeze_moves_the_edge_earlier():
     assert even_ring(offset_lsb=0.6).edge(10) == pytest.approx(even_ring(offset_lsb=0.0).edge(10) - 0.6 * STAGE)
 
 
+def test_later_rising_freeze_keeps_only_rising_transitions_earlier():
+    print("freeze by edge")
+    ring = dataclasses.replace(even_ring(offset_lsb=0.0), rise_shift=0.3 * STAGE)
+    assert ring.edge(4) == pytest.approx(3 * STAGE)
+    assert ring.edge(5) == pytest.approx(3.7 * STAGE)
+    assert ring.edge(13) == pytest.approx(11.7 * STAGE)
+    assert ring.edge(9) == pytest.approx(8 * STAGE)
+    assert ring.transitions_before(3.8 * STAGE) == 5
+    assert even_ring(offset_lsb=0.0).transitions_before(3.8 * STAGE) == 4
+    assert ring.transitions_before(7.5 * STAGE) == 8
+    assert ring.transitions_before(8.5 * STAGE) == 9
+    for number in [1, 4, 5, 8, 9, 13, 30]:
+        assert ring.transitions_before(ring.edge(number) - 0.01 * STAGE) == number - 1
+        assert ring.transitions_before(ring.edge(number) + 0.01 * STAGE) == number
+    assert ring.offset_lsb() == pytest.approx(1.15)
+    earlier = dataclasses.replace(even_ring(offset_lsb=0.0), rise_shift=-0.3 * STAGE)
+    assert earlier.edge(5) == pytest.approx(4.3 * STAGE)
+    assert earlier.transitions_before(4.2 * STAGE) == 4
+
+
 def test_frozen_code_matches_the_count():
     for completed in [0, 1, 7, 8, 9, 2047, 2048, 7000]:
         assert model.frozen_code(completed) == completed
@@ -286,8 +307,8 @@ def test_read_sweep_dnl(tmp_path):
 
 
 def parameters():
-    rings = [{"vddro": vddro, "stage_delay": STAGE, "shares": [1.0] * 8, "start": 1e-9, "freeze": 0.9e-9}
-             for vddro in model_bench.RING_VDDRO]
+    rings = [{"vddro": vddro, "stage_delay": STAGE, "shares": [1.0] * 8, "start": 1e-9, "freeze": 0.9e-9,
+              "freeze_rise": 0.9e-9} for vddro in model_bench.RING_VDDRO]
     noise = [{"vddro": vddro, "transition_sigma": 50e-15, "spread": 0.01} for vddro in model_bench.NOISE_VDDRO]
     return {"corner": "tt", "vddro": 1.8, "fit": [1 / STAGE, 0, 0], "rings": rings, "noise": noise,
             "calibration_shift": 0.0}
@@ -312,6 +333,10 @@ def test_incomplete_or_garbled_parameters_fail(tmp_path):
     broken["rings"][0]["shares"] = [1.0] * 7
     with pytest.raises(MeasurementError):
         model.ring_at(broken, 1.5)
+    broken = parameters()
+    del broken["rings"][1]["freeze_rise"]
+    with pytest.raises(MeasurementError):
+        model.ring_at(broken, 1.8)
     path = tmp_path / "parameters.json"
     path.write_text("{not json")
     with pytest.raises(MeasurementError):
