@@ -297,8 +297,8 @@ def transfer_inl(ring):
     return edges - line
 
 
-def code_density(ring, photons, seed=SEED):
-    """Histogram of codes of photons uniform over the full scale, and the DNL of the codes a period inside its ends.
+def code_density(ring, photons, seed=SEED, offset=0):
+    """Histogram of the codes less offset of photons uniform over the full scale, and the DNL of the codes a period inside its ends.
 
     The channel offset moves the ends of the histogram by a few codes, so the first and last
     period are left out."""
@@ -306,7 +306,7 @@ def code_density(ring, photons, seed=SEED):
     counts = np.zeros(FULL_SCALE + 2, int)
     for length in random.uniform(0, FULL_SCALE * ring.stage_delay, photons):
         sigma = accumulated_jitter(ring.transition_sigma, ring.stage_delay, length)
-        code = frozen_code(ring.transitions_before(length, noise=random.normal(0, sigma)))
+        code = frozen_code(ring.transitions_before(length, noise=random.normal(0, sigma))) - offset
         counts[min(max(code, 0), FULL_SCALE + 1)] += 1
     inner = counts[DENSITY_CODES]
     return counts, inner / inner.mean() - 1
@@ -420,7 +420,7 @@ def read_sweep_dnl(path):
 
 def report_density(parameters, vddro, sweep, photons, out):
     ring = with_mismatch(ring_at(parameters, vddro))
-    counts, dnl = code_density(ring, photons)
+    counts, dnl = code_density(ring, photons, offset=assembler_offsets()[0])
     print(f"corner {parameters['corner']}, VDDRO {vddro} V, {photons} photons, the core extracted", file=out)
     print(f"lsb_ps = {ring.stage_delay * 1e12:.3f}", file=out)
     codes = DENSITY_CODES

@@ -276,6 +276,9 @@ def test_code_density_of_an_uneven_ring():
     fine = model.DENSITY_CODES % 8
     assert np.mean(dnl[fine == 4]) == pytest.approx(0.25, abs=0.05)
     assert np.mean(dnl[fine == 0]) == pytest.approx(-0.25, abs=0.05)
+    counts, dnl = model.code_density(even_ring(shares=shares), 20000, offset=-1)
+    assert np.mean(dnl[fine == 5]) == pytest.approx(0.25, abs=0.05)
+    assert np.mean(dnl[fine == 1]) == pytest.approx(-0.25, abs=0.05)
 
 
 # Files the model reads
