@@ -16,6 +16,10 @@
      - convert
      - 0.02805 LSB
      - met
+   * - sf_high_vdd
+     - convert_code
+     - 0.8207 LSB
+     - met
    * - sf_low_vdd
      - lsb
      - 125 ps
@@ -23,6 +27,10 @@
    * - sf_low_vdd
      - convert
      - 0.04133 LSB
+     - met
+   * - sf_low_vdd
+     - convert_code
+     - 0.5607 LSB
      - met
    * - sf_low_vdd
      - counter_miscounts
@@ -40,6 +48,10 @@
      - convert
      - 0.03067 LSB
      - met
+   * - fs_high_vdd
+     - convert_code
+     - 0.8703 LSB
+     - met
    * - fs_low_vdd
      - lsb
      - 112.3 ps
@@ -47,6 +59,10 @@
    * - fs_low_vdd
      - convert
      - 0.0008676 LSB
+     - met
+   * - fs_low_vdd
+     - convert_code
+     - 0.6198 LSB
      - met
    * - fs_low_vdd
      - counter_miscounts
@@ -65,6 +81,10 @@
      - 0.01768 LSB
      - met
    * - ff_rc_high
+     - convert_code
+     - 0.6935 LSB
+     - met
+   * - ff_rc_high
      - counter_miscounts
      - 0
      - met
@@ -79,6 +99,10 @@
    * - ss_rc_low
      - convert
      - 0.004323 LSB
+     - met
+   * - ss_rc_low
+     - convert_code
+     - 0.6741 LSB
      - met
    * - ss_rc_low
      - counter_miscounts

@@ -137,8 +137,8 @@ overflow.
      - default
      - meaning
    * - OFFSET
-     - 0
-     - raw code of a zero interval, normal mode, from the model bench over the corners
+     - -1
+     - raw code of a zero interval from SPKN falling to STOP rising, normal mode, from the model bench over the corners (-0.60 to -0.80 LSB)
    * - CAL_OFFSET
      - -1
      - the same in calibration mode, from the calmode bench over the corners

@@ -313,3 +313,9 @@ below came up while they were checked against the transistors.
        it. The shifter holds CK0 through the stall, so a hold on CK0 opened by LATCH would keep
        the counter and the assembler on the T3 that the comparators latched with.
      - ``carry_decisions`` row (project row, every corner), missed at ss_cold and listed.
+   * - 25
+     - The model timed stops at the STOP source, before the bench driver, so OFFSET 0 left every
+       code one LSB short.
+     - serious
+     - Stops are timed at the pin, and OFFSET is -1.
+     - ``convert_code``, ``interval_code``, ``carry_code``, ``model_code`` rows.

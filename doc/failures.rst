@@ -402,3 +402,25 @@ Freeze counted on the phase alone
    counter one count ahead of the ring after a T3 rise that the freeze regenerated back (listed
    as carry-low-vddro). The bench now counts the transitions on the ring nodes over the whole
    run, a crossing undone by the next crossing of the same node counting as none.
+
+Normal codes one LSB short
+   The model bench placed each stop by the start of the STOP source's ramp, ahead of the bench's
+   buf_2 driver, so its freeze delay held the driver's 95 to 134 ps and its zero-interval offset
+   read -0.3 to +0.4 LSB where the channel's lay near -0.8 LSB. OFFSET was set to 0 from it, and
+   every normal code read about one LSB short of its interval from SPKN falling to STOP rising
+   (1.20 LSB at tt at the worst bin edge of the convert stops). The convert, interval and carry
+   rows compared codes with each other or with a fitted line, so the offset cancelled in them.
+   The bench now times each stop at the STOP pin, the model reads the offset at -0.60 to
+   -0.80 LSB, and OFFSET is -1. Each code is now also held to its own interval (convert_code,
+   interval_code, carry_code) and the model's code to two transistor conversions a quarter LSB
+   either side of one of its edges (model_code).
+
+One freeze delay for both edges
+   With the stops timed at the pin, the model_code check at ss_cold (VDDRO 1.5 V) read code 5 a
+   quarter LSB before the model's edge of transition 5. Bisected on the transistors, the falling
+   transitions 3, 4, 9 and 10 lay within 0.03 LSB of the model and the rising transitions 5 to 8
+   0.24 LSB earlier, because the enable cuts the stages' NMOS and PMOS at different moments. A
+   first-period correction was tried first and dropped, since the free-running ring's
+   transitions 5 to 8 lie within 1 ps of the steady ring. The bench now bisects a falling and a
+   rising transition at each VDDRO, and the model keeps a rising transition for a stop 11 to
+   63 ps later than a falling one.

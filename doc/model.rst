@@ -6,7 +6,7 @@ simulate on transistors: the calibrated 60 ns error, the full-scale INL and a co
 It is a short Python module, ``levelstamp/model.py``, whose parameters come from block simulations
 of the extracted core at the corner being judged. The command bench ``model``
 (``levelstamp/model_bench.py``) runs those simulations, writes the parameters to
-``parameters.json`` in its run folder, and prints three figures:
+``parameters.json`` in its run folder, and prints four figures:
 
 .. list-table::
    :header-rows: 1
@@ -20,6 +20,10 @@ of the extracted core at the corner being judged. The command bench ``model``
    * - ``cal_error_lsb``
      - ``calibrated``
      - worst error of 1,000 calibrated 60 ns intervals at each of VDDRO 1.5, 1.65, 1.8 and 1.98 V
+   * - ``code_misses``
+     - ``model_code``
+     - codes of two transistor conversions at the corner's VDDRO, a quarter LSB either side of the
+       model's edge of one transition, that differ from the model's code at the measured interval
    * - ``jitter_ps``
      - ``jitter`` (stretch)
      - accumulated ring jitter at 100 ns, an estimate from ``.noise``
@@ -36,16 +40,19 @@ at
 
 after SPKN falls, where :math:`t_d` is the stage delay, :math:`s_k` is the share of state *k*
 (its duration over :math:`t_d`, with a mean of 1) and *A* is the effective start. When STOP rises
-an interval *T* after SPKN, the keepers regenerate the ring to a whole Johnson state, and
-transition *n* is kept exactly when
+an interval *T* after SPKN, both taken where they cross VDD/2 at the channel's pins, the keepers
+regenerate the ring to a whole Johnson state, and transition *n* is kept exactly when
 
 .. math::
 
-   \tau_n < T + F + \delta_J ,
+   \tau_n < T + F_n + \delta_J ,
 
-where *F* is the freeze delay and :math:`\delta_J` is the jitter. The code is the number of kept
-transitions, decoded from the frozen state and the count of periods through the assembler's own
-``fine_phase`` and ``raw_code``. The zero-interval code position is :math:`1 + (F - A) / t_d` LSB.
+where :math:`\delta_J` is the jitter and the freeze delay :math:`F_n` is *F* for a transition that
+lowers its node and :math:`F + R` for one that raises it. The enable cuts the stages' NMOS and
+PMOS at different moments, so *R* is 11 to 63 ps over the corners and VDDRO. The code is the
+number of kept transitions, decoded from the frozen state and the count of periods through the
+assembler's own ``fine_phase`` and ``raw_code``. The zero-interval code position is
+:math:`1 + (F + R/2 - A) / t_d` LSB.
 A calibration conversion adds the calibration shift *C* to *F*, and the assembler rescales every
 code with ``time_ps`` (one integer rounding), using its ``OFFSET`` and ``CAL_OFFSET`` parameters
 from ``rtl/assembler.sv``.
@@ -56,7 +63,7 @@ The stage delay is fitted per corner as a quadratic stage rate,
 
    1 / t_d(V) = a + b V + c V^2 ,
 
-through the ring runs at VDDRO 1.5, 1.65 and 1.98 V. The shares, *A* and *F* are interpolated
+through the ring runs at VDDRO 1.5, 1.65 and 1.98 V. The shares, *A*, *F* and *R* are interpolated
 linearly in VDDRO between the same runs.
 
 The stage-delay spread is
@@ -98,10 +105,13 @@ Where each parameter comes from
      - the channel without its assembler (``benches/model_ring.sp``, core extracted) at VDDRO
        1.5, 1.65 and 1.98 V: mid-rail crossings of T0 to T3 from SPKN, averaged over two whole
        periods after the first, with a 25 ps maximum step
-   * - *F*
-     - the same runs, STOP bisected onto the edge at which a transition is just kept. The kept
-       transitions are counted on the ring nodes over the whole run, five stage delays or 2 ns
-       after STOPPED rises, and a crossing that the next crossing of the same node undoes counts as none
+   * - *F*, *R*
+     - the same runs, STOP bisected onto the edge at which a falling transition, and then a rising
+       one four transitions on, is just kept. Each stop is timed where STOP crosses VDD/2 at the
+       channel's pin, after the bench's buf_2 driver, whose delay is averaged over the
+       bisection's runs. The kept transitions are counted on the ring nodes over the whole run,
+       five stage delays or 2 ns after STOPPED rises, and a crossing that the next crossing of the
+       same node undoes counts as none
    * - *C*
      - quench and trigger alone (``benches/model_paths.sp``): SPKN to STARTED and STOP to STOPPED
        in normal mode, the first STOP edge to STARTED in calibration mode, and the calibration stop path from the

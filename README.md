@@ -78,9 +78,15 @@ ratioed cross-coupled pair at the 1.1 GHz ring rate, and its redesigns so far lo
 stall or the low-VDD crossing (`doc/failures.rst`).
 
 The convert, interval, sweep and carry benches place every stop from a bin edge that they bisect
-in the same run, so a correct channel reads its expected code exactly. The sweep's DNL is resolved
-to its LSB/8 step, so a DNL of 0 means that every code was eight steps wide. The stop sweeps of
-the same run are recorded in `results/sweep_CORNER.csv`.
+in the same run. The convert and interval rows compare the code difference of two conversions
+with their interval difference, and the carry error is the spread of the codes about a line of
+unit slope, so a constant offset cancels in all three. The code rows (convert_code, interval_code,
+carry_code) hold each code by itself: the centre of its bin, (code + 1/2) LSB, against its
+interval from SPKN falling to STOP rising, each at VDD/2 at the channel's pins, with the LSB from
+T0 in the same run. They take the conversions at both ends of every bisected edge and at the bin
+centres, or every carry stop. The sweep's DNL is resolved to its LSB/8 step, so a DNL of 0 means
+that every code was eight steps wide. The stop sweeps of the same run are recorded in
+`results/sweep_CORNER.csv`.
 
 ## Ports and timing rules
 
