@@ -58,8 +58,16 @@ Results
 The channel has no resistor or capacitor of the kit, and the core's extracted capacitance does
 not follow the corner, so the passive crossings read as ff_cold and ss_hot. With the ring started
 and stopped by STARTED and STOPPED and the compact core, every crossing converts within 0.042 LSB
-(sf with VDD 1.62 V and VDDRO 1.98 V), the ring's LSB at VDDRO 1.8 V is at most 134.6 ps
-(ss_rc_low), and the counter bench miscounts nowhere. One crossing failed in an earlier run:
+(sf with VDD 1.62 V and VDDRO 1.98 V), reads each code within 0.87 LSB of its own interval from
+SPKN falling to STOP rising (fs with VDD 1.98 V and VDDRO 1.5 V, OFFSET -1), the ring's LSB at
+VDDRO 1.8 V is at most 134.6 ps (ss_rc_low), and the counter bench miscounts nowhere.
+
+The convert bench was also run by hand on commit 1e1dcd2 (``signoff sim signoff/levelstamp.toml
+convert --corner CORNER``, which adds the crossed temperatures of the project rows to each
+corner) at tt, ss_hot, ss_cold and ff_cold. Each code read within 1 LSB of its own interval at
+every one of them: tt 0.76 LSB (0 C 0.73, 85 C 0.79), ss_hot 0.67 LSB (0 C 0.55), ss_cold
+0.79 LSB (85 C, that is ss with VDD 1.98 V and VDDRO 1.5 V, 0.85) and ff_cold 0.69 LSB (85 C
+0.81). One crossing failed in an earlier run:
 before toggle stage 0 had its own faster cell, sf with VDD 1.62 V converted 56 LSB off, as ss at
 0 C did. With the first ring enable, sf with VDD 1.98 V and VDDRO 1.5 V converted within 0.49 LSB
 and its lsb bench gave no figure inside 40 ns (see ``doc/failures.rst``). The crossed supply and

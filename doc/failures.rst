@@ -288,7 +288,8 @@ Channel offset over VDDRO and corners
    kept the typical value. With the ring started and stopped by STARTED and STOPPED (above) the
    offset is -0.3 to +0.4 LSB at every corner and VDDRO with the compact core, OFFSET is 0,
    CAL_OFFSET is -1, and the calibrated error is within 1.08 LSB at every corner (CI run on
-   commit 21b4815).
+   commit 21b4815). The model timed its stops at the STOP source in all of these runs (see
+   Normal codes one LSB short).
 
 Planted keeper slip stalled the ring
    A ring keeper drawn ten times too wide stops the ring, so the lsb row gives no figure and the

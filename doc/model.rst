@@ -153,7 +153,7 @@ Results
 -------
 
 These figures come from the model, with its parameters from the extracted core, in the CI run
-on commit 21b4815 (``signoff run signoff/levelstamp.toml``, bench ``model`` at every corner).
+on commit 648a476 (``signoff run signoff/levelstamp.toml``, bench ``model`` at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -164,44 +164,52 @@ on commit 21b4815 (``signoff run signoff/levelstamp.toml``, bench ``model`` at e
      - ``lsb_error_pct``
      - Zero-interval offset over VDDRO 1.5 to 1.98 V
      - ``cal_error_lsb``
+     - ``code_misses``
      - ``jitter_ps`` (estimate)
    * - tt
      - 116.94 ps
      - 116.89 ps
      - 0.04
-     - -0.19 to +0.24 LSB
-     - 0.90
+     - -0.69 to -0.63 LSB
+     - 0.82
+     - 0
      - 1.84
    * - ss_hot
      - 134.29 ps
      - 134.54 ps
      - 0.19
-     - +0.06 to +0.42 LSB
-     - 0.84
+     - -0.79 to -0.66 LSB
+     - 0.78
+     - 0
      - 1.75
    * - ss_cold
      - 134.39 ps
      - 134.29 ps
      - 0.07
-     - -0.28 to +0.31 LSB
-     - 1.08
+     - -0.70 to -0.60 LSB
+     - 0.87
+     - 0
      - 2.66
    * - ff_cold
      - 102.60 ps
      - 102.49 ps
      - 0.10
-     - -0.17 to +0.38 LSB
-     - 0.94
+     - -0.80 to -0.70 LSB
+     - 0.75
+     - 0
      - 1.64
 
-The assembler subtracts OFFSET = 0 and CAL_OFFSET = -1. The ring is started and stopped by
+The assembler subtracts OFFSET = -1 and CAL_OFFSET = -1. The ring is started and stopped by
 STARTED and STOPPED, each crossing into VDDRO on an identical NMOS-driven fall, so the
-zero-interval offset stays within -0.3 to +0.4 LSB over the corners and VDDRO, and the
-calibrated error is within 1.08 LSB at every corner (ss_cold). With the first enable, which
-crossed S alone, ff_cold read an offset of -1.8 to -2.6 LSB and a calibrated error of 2.18 LSB
-(``doc/failures.rst``). ``results/model_vddro.csv`` holds the LSB and the calibrated error at
-seven VDDRO values for each corner of that run, and ``doc/datasheet.rst`` plots them. The
-records of the make targets use the same circuit: ``results/calib_tt_1.5.txt`` (0.90 LSB),
-``results/calib_tt_1.98.txt`` (0.69 LSB), ``results/calib_ff_cold_1.98.txt`` (0.76 LSB),
-the full-scale INL at tt and 1.8 V in ``results/inl_tt.txt`` (0.17 LSB), and the code density of
-each corner against the stop sweeps of the CI run in ``results/density_CORNER.txt``.
+zero-interval offset stays within -0.60 to -0.80 LSB over the corners and VDDRO, and the
+calibrated error is within 0.87 LSB at every corner (ss_cold). On transistors, the same CI run's
+carry stops read a mean code error of +0.16 to +0.33 LSB against their own intervals over the
+corners (``code_offset_lsb`` of the carry bench, which carries 1/16 LSB from its LSB/8 steps),
+so the channel's own zero-interval offset there is -0.74 to -0.90 LSB, within 0.16 LSB of the
+model at each corner's VDDRO.
+``results/model_vddro.csv`` holds the LSB and the calibrated error at seven VDDRO values for each
+corner of that run, and ``doc/datasheet.rst`` plots them. The records of the make targets use the
+same model: ``results/calib_tt_1.5.txt`` (0.78 LSB), ``results/calib_tt_1.98.txt`` (0.81 LSB),
+``results/calib_ff_cold_1.98.txt`` (0.57 LSB), the full-scale INL at tt and 1.8 V in
+``results/inl_tt.txt`` (0.17 LSB), and the code density of each corner against the stop sweeps of
+the CI run in ``results/density_CORNER.txt``.

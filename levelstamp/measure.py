@@ -126,7 +126,8 @@ def worst_code_error(conversions, lsb):
 
 
 def mean_code_error(conversions, lsb):
-    """The mean own code error in LSB, the zero-interval offset of a sweep over whole bins."""
+    """The mean own code error in LSB. Over whole bins in n equal steps a bin it reads the
+    zero-interval offset less OFFSET plus 1 / (2 n)."""
     errors = [code_error(one, lsb) for one in conversions]
     if not errors:
         raise MeasurementError("no conversions to take the code error of")

@@ -23,7 +23,7 @@ and count into an 11-bit code whose LSB is one ring stage delay (the ring period
 ## Results
 
 Every figure in the table comes from one CI run (`.ci/run` in a fresh clone with an empty HOME,
-`make test`, on commit 21b4815), with the core (ring, comparators, level shifter, toggle stage 0
+`make test`, on commit 648a476), with the core (ring, comparators, level shifter, toggle stage 0
 and dummies) simulated as drawn and extracted, and the rest of the channel (quench, trigger,
 toggle stages 1 to 7) on the schematic. The assembler is co-simulated where a bench needs a code.
 A figure is the worst over the corners that its row names. `doc/datasheet.rst` lists every row
@@ -35,13 +35,17 @@ with its margin, written by `make datasheet` from the same run.
 | conversion error, every corner (convert) | 1 LSB | 0.058 LSB | tt (ss_hot 0.004, ss_cold 0.024, ff_cold 0.018) | met |
 | LSB at VDDRO 1.8 V (lsb) | 150 ps | 134.6 ps | ss_hot (tt 116.9, ss_cold 134.3, ff_cold 102.5) | met |
 | 140-period interval (interval) | 1 LSB | 0.056 LSB | ff_cold | met |
+| each code against its own interval, convert stops (convert_code, project row) | 1 LSB | 0.79 LSB | ss_cold (tt 0.76, ss_hot 0.67, ff_cold 0.69) | met |
+| the same, 140-period stops (interval_code, project row) | 1 LSB | 0.78 LSB | ss_cold (tt 0.76, ss_hot 0.68, ff_cold 0.69) | met |
+| the same, carry stops (carry_code, project row) | 1 LSB | 0.81 LSB | tt (ss_hot 0.70, ss_cold 0.81, ff_cold 0.63) | met |
 | DNL over the stop sweep (dnl) | 0.6 LSB | 0.125 LSB | ss_hot, ff_cold (the step; tt and ss_cold 0) | met |
 | codes out of order over the sweep (sweep_bubbles, project row) | 0 | 0 | every corner | met |
 | carry error (carry_error) | 1 LSB | 0.5 LSB | tt, ss_hot, ss_cold | met |
 | carry bubbles (carry_bubbles) | 0 | 0 | every corner | met |
 | codes at the bisected T3 decision points of the carry (carry_decisions, project row) | 0 | 2 (codes 16 and 0 where 31 and 32 meet) | ss_cold (0 at tt, ss_hot, ff_cold) | missed, open |
-| the same at VDDRO 1.5 V (carry_decisions_low_vddro, carry_error_low_vddro, project rows) | 0, 1 LSB | 0, 0.44 LSB | ss_hot at VDDRO 1.5 V | met |
-| calibrated 60 ns error over VDDRO 1.5 to 1.98 V (calibrated) | 1.5 LSB | 1.08 LSB | ss_cold (tt 0.90, ss_hot 0.84, ff_cold 0.94) | met, model |
+| the same at VDDRO 1.5 V (carry_decisions_low_vddro, carry_error_low_vddro, carry_code_low_vddro, project rows) | 0, 1 LSB, 1 LSB | 0, 0.44 LSB, 0.80 LSB | ss_hot at VDDRO 1.5 V | met |
+| calibrated 60 ns error over VDDRO 1.5 to 1.98 V (calibrated) | 1.5 LSB | 0.87 LSB | ss_cold (tt 0.82, ss_hot 0.78, ff_cold 0.75) | met, model |
+| model codes against transistor conversions a quarter LSB either side of a model edge (model_code, project row) | 0 | 0 | every corner | met, model and transistors |
 | active power (power) | 1.3 mW | 1.73 mW (VDDRO 0.81, VDD 0.93) | tt | missed, open |
 | idle current (idle_current) | 2 uA | 0.49 uA | ff, 85 C, 1.98 V | met |
 | idle current with VDD 1.62 V (idle_current_low_vdd, project row) | 2 uA | 0.40 uA | ff, 85 C, VDD 1.62 V, VDDRO 1.98 V | met |
@@ -50,21 +54,23 @@ with its margin, written by `make datasheet` from the same run.
 | assembler bench (logic_bench) | 0 | 0 failures | Icarus, 2,075 conversions | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | met |
 | flow violations (flow_violations) | 0 | 0 | routed assembler, sky130hd | met |
-| setup slack, slow and fast, 5% derate (flow_setup) | 0 ns | 0.456 ns | slow corner | met |
-| hold slack, slow and fast, 5% derate (flow_hold) | 0 ns | 0.143 ns | fast corner | met |
+| setup slack, slow and fast, 5% derate (flow_setup) | 0 ns | 0.532 ns | slow corner | met |
+| hold slack, slow and fast, 5% derate (flow_hold) | 0 ns | 0.150 ns | fast corner | met |
 | DNL under mismatch, stretch (dnl_mismatch) | 0.9 LSB | 0.25 LSB | tt, 20 samples | met |
 | accumulated jitter at 100 ns, stretch, an estimate from .noise (jitter) | 10 ps | 2.7 ps | ss_cold (tt 1.8) | met, model |
 | counter miscounts at a 440 ps input period (counter_miscounts, project row) | 0 | 0, shortest CK0 phase 190.4 ps | ff_cold and ss_hot, 20 samples each | met, schematic shifter |
 | photon near a STOP edge, probability of an error over 1 LSB (photon_error, project row) | 1e-4 | 2.8e-5 | ss_hot (tt 2.5e-6) | met |
 | calibration conversion (calmode, project row) | 1 LSB | 0.78 LSB | tt (ss_hot 0.48, ff_cold 0.54, ss_cold 0.07) | met |
-| conversion at ss, 0 C, VDD 1.62 V, VDDRO 1.98 V (convert_ss_cold_low_vdd, project row) | 1 LSB | 0.0008 LSB | ss_hot at 0 C | met |
-| conversion at ff, 85 C, VDD 1.62 V (convert_ff_hot, project row) | 1 LSB | 0.033 LSB | ff_cold at 85 C | met |
+| conversion at ss, 0 C, VDD 1.62 V, VDDRO 1.98 V (convert_ss_cold_low_vdd and convert_code_ss_cold_low_vdd, project rows) | 1 LSB | 0.0008 LSB, own code 0.55 LSB | ss_hot at 0 C | met |
+| conversion at ff, 85 C, VDD 1.62 V (convert_ff_hot and convert_code_ff_hot, project rows) | 1 LSB | 0.033 LSB, own code 0.81 LSB | ff_cold at 85 C | met |
 | core alone: LSB at VDDRO 1.8 V (core lsb, goal 135 ps) | 150 ps | 134.2 ps | ss_cold (ss_hot 134.2, tt 116.8, ff_cold 102.6) | met, goal met |
 
-In that CI run the channel's configuration ended SIGNOFF OPEN: the power row and the
-carry_decisions row (ss_cold) are missed and listed in `signoff/pending`, and every other row is
-met. Both of the channel's planted faults were caught (the enable slip read a calibrated error of
-5.7 LSB at ff_cold, the late-wrap slip 645 logic failures), and the core's configuration ended
+In that CI run every row of the channel's configuration is met except the power row and the
+carry_decisions row (ss_cold), which are missed and listed in `signoff/pending`. The late-wrap
+slip was caught (645 logic failures). The enable slip read a calibrated error of 5.6 LSB at
+ff_cold, but its model bench ran out of its 8 minutes at tt and ss_cold beside the other benches,
+so the fault check and the configuration ended SIGNOFF FAIL. The model bench now has 10 minutes.
+The core's configuration ended
 SIGNOFF PASS with both of its faults caught (the layout slip by LVS, the comparator slip at
 153.8 ps at ss_cold).
 
@@ -133,7 +139,7 @@ because its drawn nodes carry 11 to 17 fF of wiring each.
 
 | figure | value | run |
 |---|---|---|
-| DRC (KLayout and Magic), LVS, PEX | pass | `signoff run signoff/core.toml` in the CI run on commit 21b4815 |
+| DRC (KLayout and Magic), LVS, PEX | pass | `signoff run signoff/core.toml` in the CI run on commit 648a476 |
 | planted faults | the layout slip caught by LVS; the comparator slip caught at 153.8 ps (ss_cold) against the 150 ps row | same run |
 | LSB of the core alone (lsb, limit 150 ps, goal 135 ps) | 116.8 ps | tt, same run |
 | | 134.2 ps (meets the goal) | ss_hot, same run |
@@ -173,29 +179,28 @@ channel's inputs.
 | figure (bench `flow`, row) | limit | value |
 |---|---|---|
 | routing DRC, antenna and KLayout DRC violations (flow_violations) | 0 | 0 |
-| worst setup slack (flow_setup) | 0 ns | 0.372 ns, slow corner (fast 4.752) |
-| worst hold slack (flow_hold) | 0 ns | 0.155 ns, fast corner (slow 0.540) |
+| worst setup slack (flow_setup) | 0 ns | 0.532 ns, slow corner (fast 4.809) |
+| worst hold slack (flow_hold) | 0 ns | 0.150 ns, fast corner (slow 0.540) |
 
-The figures are from `signoff sim signoff/levelstamp.toml flow --corner tt` on the RTL of this
-tree, which gave 1,257 cells after synthesis on a die of 181.7 um by 181.7 um. The picture
-above was drawn by `flow/layout_png.py` from `6_final.gds` of the `make flow` run on the same
-RTL, which gave the same figures. The violations add up the detailed router's DRC count (from
+The figures are from the flow bench of the CI run on commit 648a476 (`signoff run
+signoff/levelstamp.toml`), which gave 1,317 cells after synthesis on a die of 183.1 um by
+183.1 um. The picture above was drawn by `flow/layout_png.py` from `6_final.gds` of that bench
+run. The violations add up the detailed router's DRC count (from
 its log and its final report), the nets or pins that `check_antennas` finds on `6_final.odb`,
 and the markers of the flow's KLayout DRC (its `make drc`). A report that is missing or cannot
 be read stops the script with an error, and no figure is printed. The flow's own `make lvs`
 fails as installed and is not used.
 
-The bench took 5 minutes 26 seconds of wall time on two threads (7.4 CPU-minutes) on an 8-core
-machine that was running other jobs, and `make flow` took 5 minutes 23 seconds (7.2
-CPU-minutes). The stages of that `make flow` run took the times below, from the flow's `logs/`.
+In that CI run the bench took 8 minutes 25 seconds of wall time, beside the other benches on an
+8-core machine. Its stages took the times below, from the flow's `logs/`.
 
 | stage | wall time |
 |---|---|
-| synthesis to clock tree (1_* to 4_*) | 49 s |
-| global routing, with the search for pin access (51 s) | 67 s |
-| detailed routing, 4 passes | 107 s |
-| KLayout DRC | 39 s |
-| filler cells, GDS, extraction and final reports | 15 s |
+| synthesis to clock tree (1_* to 4_*) | 70 s |
+| global routing, with the search for pin access | 87 s |
+| detailed routing | 196 s |
+| KLayout DRC | 64 s |
+| filler cells, GDS, extraction and final reports | 23 s |
 
 Everything that the flow writes goes to `build/flow/` (or to the bench's run folder under
 `build/signoff/`). Beside the flow's own `logs/`, `reports/` and `results/` you find `flow.log`,
