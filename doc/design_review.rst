@@ -305,8 +305,8 @@ below came up while they were checked against the transistors.
      - At ss_cold (VDDRO 1.5 V, 0 C) a stop within about 5 ps of the T3 rise's decision point
        freezes the ring with T3 and TB3 both near 0.75 V, where the minimum keepers barely
        conduct. The pair stays there for about 20 ns, T3 then resolves upwards, and the counter
-       ripples from 3 to 4 while the assembler captures, so the code reads 0 where 31 or 32 is
-       right.
+       ripples from 3 to 4 while the assembler captures, so the code reads 1 where 32 or 33 is
+       right (OFFSET -1).
      - serious
      - None yet. Stronger keepers shorten the stall but slow the ring, whose LSB at ss_hot is
        134.6 ps against the 135 ps goal, and a later capture narrows the window without closing

@@ -330,7 +330,7 @@ Assembler setup at the slow corner after CAL_OFFSET -1
 
 Ring stalled at the carry at ss_cold
    The carry bench's stops, bisected onto the decision point of the T3 rise, read codes 16 and 0
-   at ss_cold where 31 and 32 meet. A stop inside a window of about 5 ps freezes the ring with T3
+   at ss_cold where 31 and 32 meet (OFFSET 0). A stop inside a window of about 5 ps freezes the ring with T3
    and TB3 both near 0.75 V on a 1.5 V VDDRO at 0 C, where the minimum keepers barely conduct, and
    the pair stays within 0.2 V for about 20 ns. T3 then resolves upwards and the counter ripples
    from 3 to 4 while the assembler captures Q. Not fixed.

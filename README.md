@@ -42,7 +42,7 @@ with its margin, written by `make datasheet` from the same run.
 | codes out of order over the sweep (sweep_bubbles, project row) | 0 | 0 | every corner | met |
 | carry error (carry_error) | 1 LSB | 0.5 LSB | tt, ss_hot, ss_cold | met |
 | carry bubbles (carry_bubbles) | 0 | 0 | every corner | met |
-| codes at the bisected T3 decision points of the carry (carry_decisions, project row) | 0 | 2 (codes 16 and 0 where 31 and 32 meet) | ss_cold (0 at tt, ss_hot, ff_cold) | missed, open |
+| codes at the bisected T3 decision points of the carry (carry_decisions, project row) | 0 | 2 (codes 17 and 1 where 32 and 33 meet) | ss_cold (0 at tt, ss_hot, ff_cold) | missed, open |
 | the same at VDDRO 1.5 V (carry_decisions_low_vddro, carry_error_low_vddro, carry_code_low_vddro, project rows) | 0, 1 LSB, 1 LSB | 0, 0.44 LSB, 0.80 LSB | ss_hot at VDDRO 1.5 V | met |
 | calibrated 60 ns error over VDDRO 1.5 to 1.98 V (calibrated) | 1.5 LSB | 0.87 LSB | ss_cold (tt 0.82, ss_hot 0.78, ff_cold 0.75) | met, model |
 | model codes against transistor conversions a quarter LSB either side of a model edge (model_code, project row) | 0 | 0 | every corner | met, model and transistors |
@@ -69,7 +69,9 @@ In that CI run every row of the channel's configuration is met except the power 
 carry_decisions row (ss_cold), which are missed and listed in `signoff/pending`. The late-wrap
 slip was caught (645 logic failures). The enable slip read a calibrated error of 5.6 LSB at
 ff_cold, but its model bench ran out of its 8 minutes at tt and ss_cold beside the other benches,
-so the fault check and the configuration ended SIGNOFF FAIL. The model bench now has 10 minutes.
+so the fault check and the configuration ended SIGNOFF FAIL. The model bench now has 10 minutes,
+and the CI run on commit 741ff9e (27.7 minutes of wall time, 178 CPU-minutes) gave the same
+figures, caught the enable slip at 5.6 LSB (ff_cold) and ended SIGNOFF OPEN on the two listed rows.
 The core's configuration ended
 SIGNOFF PASS with both of its faults caught (the layout slip by LVS, the comparator slip at
 153.8 ps at ss_cold).
