@@ -117,20 +117,23 @@ def code_error(conversion, lsb):
     return conversion.code + 0.5 - conversion.interval / lsb
 
 
-def worst_code_error(conversions, lsb):
-    """The own code error of largest magnitude over the conversions, in LSB (signed)."""
+def code_errors(conversions, lsb):
+    """The own code error of every conversion, in LSB; none at all fails."""
     errors = [code_error(one, lsb) for one in conversions]
     if not errors:
         raise MeasurementError("no conversions to take the code error of")
-    return max(errors, key=abs)
+    return errors
+
+
+def worst_code_error(conversions, lsb):
+    """The own code error of largest magnitude over the conversions, in LSB (signed)."""
+    return max(code_errors(conversions, lsb), key=abs)
 
 
 def mean_code_error(conversions, lsb):
     """The mean own code error in LSB. Over whole bins in n equal steps a bin it reads the
     zero-interval offset less OFFSET plus 1 / (2 n)."""
-    errors = [code_error(one, lsb) for one in conversions]
-    if not errors:
-        raise MeasurementError("no conversions to take the code error of")
+    errors = code_errors(conversions, lsb)
     return sum(errors) / len(errors)
 
 

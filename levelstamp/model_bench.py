@@ -103,13 +103,31 @@ def completed(simulator, vddro):
     return model.count_transitions(time, nodes, vddro / 2)
 
 
-def ring_run(simulator, vddro, stop_delay):
-    """Stage durations, start and freeze of the ring at one VDDRO, started and stopped by the trigger."""
+def start_ring(simulator, vddro):
+    """Start a run of the ring at VDDRO with no stop, paused a step after the photon."""
     simulator.command(f"alter vddro dc = {vddro}")
     simulator.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} 1 30p 30p 1n 2 ]")
     simulator.command("delete all")
     simulator.command(f"stop when time > {PHOTON + STEP:.6e}")
     simulator.command(f"tran 10p 1u 0 {TMAX}")
+
+
+def stopped(simulator, vddro, stop, settle):
+    """Transitions completed and the STOP pin's rise, in a fork of the paused run whose STOP source
+    starts its edge at stop and which runs on to settle."""
+    def work(child):
+        child.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} {stop:.9e} 30p 30p 1n 2 ]")
+        child.pause_after(settle)
+        time, probe = vectors(child, ["stop"])
+        pin = first(conversions.crossings(time, probe["stop"], simulator.vdd / 2, True), "rise of STOP")
+        return [completed(child, vddro), pin]
+    done, pin = simulator.fork(work)
+    return int(done), pin
+
+
+def ring_run(simulator, vddro, stop_delay):
+    """Stage durations, start and freeze of the ring at one VDDRO, started and stopped by the trigger."""
+    start_ring(simulator, vddro)
 
     # Map the free-running ring
     needed = model.STATES * (MAPPED + 1) + 1
@@ -135,15 +153,9 @@ def ring_run(simulator, vddro, stop_delay):
     leads = []
 
     def outcome(stop):
-        def work(child):
-            child.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} {photon + stop:.9e} 30p 30p 1n 2 ]")
-            child.pause_after(photon + stop + stop_delay + max(SETTLE * stage_delay, 2e-9))
-            time, probe = vectors(child, ["stop"])
-            pin = first(conversions.crossings(time, probe["stop"], simulator.vdd / 2, True), "rise of STOP")
-            return [completed(child, vddro), pin]
-        done, pin = simulator.fork(work)
+        done, pin = stopped(simulator, vddro, photon + stop, photon + stop + stop_delay + max(SETTLE * stage_delay, 2e-9))
         leads.append(pin - photon - stop)
-        return int(done)
+        return done
 
     def freeze_of(target, step):
         """The freeze delay at the STOP pin of the transition that a stop some stage delays before
@@ -166,6 +178,7 @@ def ring_run(simulator, vddro, stop_delay):
     # gates the NMOS and the PMOS of the stages at different moments
     target, number, freeze = freeze_of(needed, 1)
     _, second, second_freeze = freeze_of(target + 4, 8)
+
     def rising(number):
         return (number - 1) % model.STATES in model.RISING
 
@@ -196,11 +209,7 @@ def model_check(simulator, ring, lead, stop_delay, offset):
     Each interval is measured from SPKN falling to STOP rising at its pin, and the model's code is
     taken at that interval, so the check holds the model's stop timing to a quarter LSB."""
     vddro, stage_delay = ring.vddro, ring.stage_delay
-    simulator.command(f"alter vddro dc = {vddro}")
-    simulator.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} 1 30p 30p 1n 2 ]")
-    simulator.command("delete all")
-    simulator.command(f"stop when time > {PHOTON + STEP:.6e}")
-    simulator.command(f"tran 10p 1u 0 {TMAX}")
+    start_ring(simulator, vddro)
     time, probe = vectors(simulator, ["xdut.spkn"])
     photon = first(conversions.crossings(time, probe["xdut.spkn"], simulator.vdd / 2, False), "fall of SPKN")
 
@@ -213,16 +222,10 @@ def model_check(simulator, ring, lead, stop_delay, offset):
     misses = 0
     for side in (-QUARTER, QUARTER):
         target = ring.edge(number) + side * stage_delay
-
-        def work(child):
-            child.command(f"alter @vstop_in[pulse] = [ 0 {simulator.vdd} {photon + target - lead:.9e} 30p 30p 1n 2 ]")
-            child.pause_after(photon + target + stop_delay + max(SETTLE * stage_delay, 2e-9))
-            time, probe = vectors(child, ["stop", "xdut.spkn"])
-            spkn = first(conversions.crossings(time, probe["xdut.spkn"], simulator.vdd / 2, False), "fall of SPKN")
-            pin = first(conversions.crossings(time, probe["stop"], simulator.vdd / 2, True), "rise of STOP")
-            return [completed(child, vddro), pin - spkn]
-        done, interval = simulator.fork(work)
-        read = model.frozen_code(int(done)) - offset
+        done, pin = stopped(simulator, vddro, photon + target - lead,
+                            photon + target + stop_delay + max(SETTLE * stage_delay, 2e-9))
+        interval = pin - photon
+        read = model.frozen_code(done) - offset
         predicted = model.frozen_code(ring.transitions_before(interval)) - offset
         misses += read != predicted
         log(f"VDDRO {vddro} V: STOP {interval * 1e12:.2f} ps after SPKN, {side:+.2f} LSB from the model's edge of "
