@@ -30,10 +30,10 @@ build/cosim/assembler_cosim.so: rtl/assembler.sv tb/assembler_cosim.sv
 tables: setup
 	$(PYTHON) -m levelstamp.tables --out tables
 
-sim: setup build
+sim: setup build layout
 	signoff sim $(CONFIG) convert --corner $(call corner_of,$(CORNER)) $(AT)
 
-sweep: setup build
+sweep: setup build layout
 	signoff sim $(CONFIG) sweep --corner $(call corner_of,$(CORNER)) $(AT) --out build/sweep
 	$(PYTHON) -m levelstamp.record build/sweep results/sweep_$(call corner_of,$(CORNER)).csv --corner $(CORNER)
 
