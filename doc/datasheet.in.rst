@@ -125,7 +125,12 @@ outputs as they are, with LATCH, R and Q7 each through a two-flop synchroniser.
 In calibration mode the falls of Q7 extend the code, so code_cal is 2048 times the number of
 falls plus the 11-bit code, less CAL_OFFSET (at most 65,535). A fall of Q7 that has reached
 the settled counter but not yet the wrap count is added at capture. Each later normal code is
-rescaled to time_ps with the code_cal in force at its capture. The model's ``time_ps`` and
+rescaled to time_ps with the code_cal in force at its capture. A calibration holds only at the
+temperature and VDDRO where it was taken, because the ring's LSB moves with both, and must be
+repeated when either moves. At tt and VDDRO 1.8 V the convert bench read the LSB as 116.9 ps at
+27 C and 117.7 ps at 85 C (``signoff sim signoff/levelstamp.toml convert --corner tt`` on commit
+1e1dcd2, whose circuit is the present one), so a calibration taken at 27 C reads a 60 ns interval
+at 85 C about 3.5 LSB short and fails the calibrated row's 1.5 LSB. The model's ``time_ps`` and
 ``lsb_fs`` in ``levelstamp/arithmetic.py`` give the same integers. The wrapper that the channel
 benches co-simulate (``tb/assembler_cosim.sv``) brings out code, code_valid, phase_error and
 overflow.
@@ -149,13 +154,24 @@ overflow.
      - 5
      - width of the count of Q7 falls
 
+A code counts the interval from SPKN falling to STOP rising, each at VDD/2, and OFFSET and the
+code rows below are taken there. SPKN is the quench's output inside the channel, so the quench's
+delay from ANODE adds to the photon's arrival as the SPAD's avalanche build-up does. From the
+avalanche's start (ANODE rising through 0.1 V) to SPKN falling through VDD/2 it was 72 ps at tt,
+78 ps at ss_hot, 118 ps at ss_cold and 50 ps at ff_cold, 0.55 to 0.67 LSB at each corner's VDDRO,
+with the bench SPAD (40 fF, 1 kohm in series, excess bias 2.5 V at tt and ss_hot, 1.8 V at
+ss_cold and 3.3 V at ff_cold). These delays come from ngspice runs, by hand, of the quench and
+trigger deck that the model bench wrote at each corner in the CI run on commit ac76742, with
+ANODE and SPKN probed, and the LSB from that run's convert bench. An interval timed from ANODE
+is longer than the one that its code counts by that delay.
+
 .. list-table::
    :header-rows: 1
 
    * - rule
      - value
    * - R high
-     - at least 1 ns, and at least 150 ps after the last rising edge of CK0 (the toggle stage's reset recovery at ss_hot, on the schematic). The assembler also needs R high for at least three periods of its clock (30 ns), so that its synchroniser clears the count after the counter's reset has brought Q7 low
+     - at least three periods of the assembler's clock (30 ns). R high for 1 ns or 2 ns after a conversion fails: the ring, frozen mid-period, takes a few nanoseconds to reach its reset state, and a late T3 rise can clock toggle stage 0 after RB rises, so the next code reads high. Two conversions of one interval on a copy of the channel fixture, run by hand with ``signoff sim`` on commit ac76742 at eight freeze phases one stage apart, showed it at tt: with R of 1 ns or 2 ns between them the second code read 8 LSB high at the four phases in the second half of a period, and with 5 ns and 30 ns it read right. With 30 ns it also read right at ss_cold and ff_cold. The three periods also let the assembler's synchroniser clear its count after the counter's reset has brought Q7 low
    * - CAL
      - changes only while R is high
    * - shortest interval, SPKN falling to STOP rising

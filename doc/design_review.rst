@@ -319,3 +319,8 @@ below came up while they were checked against the transistors.
      - serious
      - Stops are timed at the pin, and OFFSET is -1.
      - ``convert_code``, ``interval_code``, ``carry_code``, ``model_code`` rows.
+   * - 26
+     - R high for 1 or 2 ns after a conversion frozen mid-period left the next code 8 LSB high.
+     - serious
+     - The datasheet asks R high for 30 ns.
+     - Runs by hand at tt, ss_cold and ff_cold; no bench.

@@ -20,6 +20,17 @@ VDDRO_POINTS = (1.5, 1.6, 1.65, 1.7, 1.8, 1.9, 1.98)
 TEMPLATE = ROOT / "doc" / "datasheet.in.rst"
 OUT = ROOT / "doc" / "datasheet.rst"
 
+# Rows whose bench meets the limit at every corner but which a listed open item shows not to hold
+# at one corner: {(config, row): (corner, pending key, status)}
+NOT_HELD = {
+    ("levelstamp", "carry_error"): ("ss_cold", "levelstamp:spec:carry_decisions",
+                                    "met at its stops; not met at ss_cold, through the freeze stall listed under carry_decisions"),
+    ("levelstamp", "carry_bubbles"): ("ss_cold", "levelstamp:spec:carry_decisions",
+                                      "met at its stops; not met at ss_cold, through the freeze stall listed under carry_decisions"),
+    ("levelstamp", "calmode"): ("ff_cold", "calmode-placement",
+                                "met at the bench's STOP placement; another placement reads over 1 LSB at ff_cold, listed as calmode-placement"),
+}
+
 
 class DatasheetError(ValueError):
     pass
@@ -142,6 +153,13 @@ def status(row, pending):
     if worst is None:
         return "not run"
     met = row.margin() >= 0
+    held = NOT_HELD.get((row.config, row.name))
+    if held is not None:
+        corner, key, words = held
+        if key not in pending:
+            raise DatasheetError(f"row {row.name} is marked not met at {corner} through {key}, which signoff/pending does not list")
+        if met:
+            return words
     words = "met" if met else "missed"
     if row.stretch:
         words += " (stretch)"
@@ -313,8 +331,12 @@ def render(template=TEMPLATE, out=OUT):
     for marker in ("@RESULTS@", "@RUNS@"):
         if marker not in text:
             raise DatasheetError(f"{template} has no {marker} line")
-    unmet = [row for row in rows if status(row, pending).startswith(("missed", "not run")) and not row.stretch]
-    missed = ", ".join(row.name for row in unmet) or "none"
+    unmet = [row.name for row in rows if status(row, pending).startswith(("missed", "not run")) and not row.stretch]
+    for row in rows:
+        held = NOT_HELD.get((row.config, row.name))
+        if held is not None and status(row, pending) == held[2]:
+            unmet.append(f"{row.name} (at {held[0]})")
+    missed = ", ".join(unmet) or "none"
     text = text.replace("@RESULTS@", results_table(rows, pending))
     text = text.replace("@UNMET@", missed)
     text = text.replace("@RUNS@", "\n\n".join(runs))

@@ -101,3 +101,22 @@ def test_model_record_missing_or_garbled_fails(tmp_path):
     path.write_text("corner,lsb\ntt,167\n")
     with pytest.raises(DatasheetError):
         datasheet.read_model_record(path)
+
+
+def carry_row(values):
+    found = Row("levelstamp", "carry_error", "carry.error_lsb", 1, "max", "LSB", "carry error", False,
+                "transistors, core extracted")
+    found.values = values
+    return found
+
+
+def test_row_not_held_at_a_corner_through_a_listed_item():
+    pending = {"levelstamp:spec:carry_decisions": "reason"}
+    words = datasheet.status(carry_row([("tt", 0.5), ("ss_cold", 0.44)]), pending)
+    assert words.startswith("met at its stops; not met at ss_cold")
+    assert datasheet.status(carry_row([("tt", 1.5)]), pending) == "missed"
+
+
+def test_row_not_held_without_its_listed_item_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.status(carry_row([("tt", 0.5)]), {"levelstamp:spec:power": "reason"})

@@ -40,8 +40,8 @@ with its margin, written by `make datasheet` from the same run.
 | the same, carry stops (carry_code, project row) | 1 LSB | 0.81 LSB | tt (ss_hot 0.70, ss_cold 0.81, ff_cold 0.63) | met |
 | DNL over the stop sweep (dnl) | 0.6 LSB | 0.125 LSB | ss_hot, ff_cold (the step; tt and ss_cold 0) | met |
 | codes out of order over the sweep (sweep_bubbles, project row) | 0 | 0 | every corner | met |
-| carry error (carry_error) | 1 LSB | 0.5 LSB | tt, ss_hot, ss_cold | met |
-| carry bubbles (carry_bubbles) | 0 | 0 | every corner | met |
+| carry error (carry_error) | 1 LSB | 0.5 LSB at its stops | tt, ss_hot, ss_cold | met at its stops; not met at ss_cold, through the listed carry_decisions stall |
+| carry bubbles (carry_bubbles) | 0 | 0 at its stops | every corner | met at its stops; not met at ss_cold, through the listed carry_decisions stall |
 | codes at the bisected T3 decision points of the carry (carry_decisions, project row) | 0 | 2 (codes 17 and 1 where 32 and 33 meet) | ss_cold (0 at tt, ss_hot, ff_cold) | missed, open |
 | the same at VDDRO 1.5 V (carry_decisions_low_vddro, carry_error_low_vddro, carry_code_low_vddro, project rows) | 0, 1 LSB, 1 LSB | 0, 0.44 LSB, 0.80 LSB | ss_hot at VDDRO 1.5 V | met |
 | calibrated 60 ns error over VDDRO 1.5 to 1.98 V (calibrated) | 1.5 LSB | 0.87 LSB | ss_cold (tt 0.82, ss_hot 0.78, ff_cold 0.75) | met, model |
@@ -60,13 +60,16 @@ with its margin, written by `make datasheet` from the same run.
 | accumulated jitter at 100 ns, stretch, an estimate from .noise (jitter) | 10 ps | 2.7 ps | ss_cold (tt 1.8) | met, model |
 | counter miscounts at a 440 ps input period (counter_miscounts, project row) | 0 | 0, shortest CK0 phase 190.4 ps | ff_cold and ss_hot, 20 samples each | met, schematic shifter |
 | photon near a STOP edge, probability of an error over 1 LSB (photon_error, project row) | 1e-4 | 2.8e-5 | ss_hot (tt 2.5e-6) | met |
-| calibration conversion (calmode, project row) | 1 LSB | 0.78 LSB | tt (ss_hot 0.48, ff_cold 0.54, ss_cold 0.07) | met |
+| calibration conversion at the bench's one STOP placement (calmode, project row) | 1 LSB | 0.78 LSB | tt (ss_hot 0.48, ff_cold 0.54, ss_cold 0.07) | met at that placement; another placement reads over 1 LSB at ff_cold (listed) |
 | conversion at ss, 0 C, VDD 1.62 V, VDDRO 1.98 V (convert_ss_cold_low_vdd and convert_code_ss_cold_low_vdd, project rows) | 1 LSB | 0.0008 LSB, own code 0.55 LSB | ss_hot at 0 C | met |
 | conversion at ff, 85 C, VDD 1.62 V (convert_ff_hot and convert_code_ff_hot, project rows) | 1 LSB | 0.033 LSB, own code 0.81 LSB | ff_cold at 85 C | met |
 | core alone: LSB at VDDRO 1.8 V (core lsb, goal 135 ps) | 150 ps | 134.2 ps | ss_cold (ss_hot 134.2, tt 116.8, ff_cold 102.6) | met, goal met |
 
 In that CI run every row of the channel's configuration is met except the power row and the
-carry_decisions row (ss_cold), which are missed and listed in `signoff/pending`. The late-wrap
+carry_decisions row (ss_cold), which are missed and listed in `signoff/pending`. The carry_error
+and carry_bubbles rows meet their limits at their own stops, but are not met at ss_cold: there a
+stop on the decision point of the carry's T3 rise reads code 17 or 1 where 32 and 33 meet,
+through the stall listed under carry_decisions. The late-wrap
 slip was caught (645 logic failures). The enable slip read a calibrated error of 5.6 LSB at
 ff_cold, but its model bench ran out of its 8 minutes at tt and ss_cold beside the other benches,
 so the fault check and the configuration ended SIGNOFF FAIL. The model bench now has 10 minutes,
