@@ -22,11 +22,11 @@ OUT = ROOT / "doc" / "datasheet.rst"
 
 # Rows whose bench meets the limit at every corner but which a listed open item shows not to hold
 # at one corner: {(config, row): (corner, pending key, status)}
+STALL = ("ss_cold", "levelstamp:spec:carry_decisions",
+         "met at its stops; not met at ss_cold, through the freeze stall listed under carry_decisions")
 NOT_HELD = {
-    ("levelstamp", "carry_error"): ("ss_cold", "levelstamp:spec:carry_decisions",
-                                    "met at its stops; not met at ss_cold, through the freeze stall listed under carry_decisions"),
-    ("levelstamp", "carry_bubbles"): ("ss_cold", "levelstamp:spec:carry_decisions",
-                                      "met at its stops; not met at ss_cold, through the freeze stall listed under carry_decisions"),
+    ("levelstamp", "carry_error"): STALL,
+    ("levelstamp", "carry_bubbles"): STALL,
     ("levelstamp", "calmode"): ("ff_cold", "calmode-placement",
                                 "met at the bench's STOP placement; another placement reads over 1 LSB at ff_cold, listed as calmode-placement"),
 }

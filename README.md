@@ -263,14 +263,15 @@ stop edge. The co-simulated assembler is clocked at 2 GHz through a gated digita
 two periods of its real 100 MHz clock have passed after the stop, because the RTL has no timing of
 its own and its timing at 100 MHz is the flow's to check.
 
-The CI run behind the results (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took
-26.5 minutes of wall time and 171 CPU-minutes (167.3 user and 4.1 system), within the 200
-planned with the model and the flow. The carry bench's bisection onto both T3 decision points
+The latest CI run (`.ci/run` in a fresh clone with an empty HOME, 8 cores, on commit 97c6cd5)
+gave every figure of the run behind the results again and took 30.2 minutes of wall time and 193
+CPU-minutes (187.8 user and 5.1 system), within the 200 CPU-minute budget. The same benches took
+178, 145 and 169 CPU-minutes in the CI runs on commits 741ff9e, d866cc0 and ac76742. The carry bench's bisection onto both T3 decision points
 adds about 2 CPU-minutes a corner, and the rows at VDDRO 1.5 V and VDD 1.62 V add one carry run
 (about 7 minutes) and one idle run. Single runs timed with `signoff sim` on this machine: the
 carry bench takes about 6 minutes at ss_hot, the model bench about 2.5 CPU-minutes a corner, the
 flow about 5.5 minutes of wall time on two threads, and the logic bench a few seconds. On a
-machine with 2 cores the same CI run would need about 86 minutes, from its CPU time.
+machine with 2 cores the same CI run would need about 97 minutes, from its CPU time.
 
 Process skews and passives against the transistors are run outside CI by `make corners` (see
 `doc/corners.rst`); supply and temperature crossings are rows of the channel's configuration.
